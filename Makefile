@@ -1,0 +1,42 @@
+# risvma build: schematics from cell descriptions, netlists from xschem, the logic for d_cosim,
+# and the project's own tests. `make help` lists the targets.
+SHELL := /bin/bash
+CELLS   := vma cmfb bias trimdac comparator clkgen tgate gaincaps inv
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PY      ?= python3
+BUILD   := build
+
+SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
+NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+
+.PHONY: all help tools sch netlists rtl sim test clean
+all: netlists rtl
+
+help:
+	@echo "make tools     check that every tool and the kit are here"
+	@echo "make netlists  schematics from xschem/cells, then SPICE netlists in build/xschem"
+	@echo "make rtl       the trim logic compiled for ngspice's d_cosim (Icarus)"
+	@echo "make sim       the whole circuit at typical: trims, then amplifies (signoff sim ... func)"
+	@echo "make test      the project's own tests"
+
+tools:
+	@for t in xschem ngspice iverilog vvp yosys signoff $(PY); do \
+	  command -v $$t >/dev/null || { echo "make: missing tool: $$t (install it; see README)"; exit 1; }; done
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
+	  { echo "make: missing kit: $(PDK_ROOT)/sky130A (set PDK_ROOT to the SKY130 kit)"; exit 1; }
+	@test -f $(XSCHEMRC) || { echo "make: missing kit file: $(XSCHEMRC)"; exit 1; }
+
+sch: $(SCH)
+xschem/%.sch: xschem/cells/%.cell xschem/mksch.py
+	$(PY) xschem/mksch.py $< $@
+
+netlists: tools $(NETLISTS)
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(BUILD)/xschem -N $*.spice $< >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
