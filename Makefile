@@ -7,6 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PY      ?= python3
 BUILD   := build
 
+include mk/logic.mk
+
 SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 

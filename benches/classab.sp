@@ -41,7 +41,7 @@ meas dc x_dn when iout_dn=0
 setplot dc1
 meas dc x_up when iout_up=0
 let hysteresis_mv = abs(x_up - dc2.x_dn)*1000
-let peak = ipk_up > dc2.ipk_dn ? ipk_up : dc2.ipk_dn
+let peak = 0.5*(ipk_up + dc2.ipk_dn + abs(ipk_up - dc2.ipk_dn))
 let peak_ratio = peak/iq0
 let efficiency = peak/ivma0
 let iq_ua = iq0*1e6

@@ -1,0 +1,61 @@
+* ol bench: the VMA's open-loop gain with its CMFB closed and its amplify-phase load, at the
+* operating point that the clocked stage has at the end of phase 2 (review R9: the frozen network's
+* operating point is printed against the clocked transient's and must agree within 1 mV).
+* Figures: dc_gain_db (VMA differential gain, pins to outputs, at 1 Hz), gbw_mhz (its unity-gain
+* frequency with the amplify-phase load), op_err_mv (worst of outp, outn, sp, sn, vcmfb).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/risvma.spice
+.param vdf=0 acd=0.5 acc=0 aci=0 kcm=0.78
+.include stage.inc
+.include phase2.inc
+Vdd vdd 0 {vdd}
+Vip ipsrc 0 {vcm}
+Vin insrc 0 {vcm}
+Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
+Vb5 b5s 0 {vdd}
+Vb4 b4s 0 0
+Vb3 b3s 0 0
+Vb2 b2s 0 0
+Vb1 b1s 0 0
+Vb0 b0s 0 0
+Vcal cals 0 0
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv)
+.control
+set num_threads=1
+echo "simulated: ol bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
+tran 20n 60u
+meas tran c_outp find v(outp) at=59.9u
+meas tran c_outn find v(outn) at=59.9u
+meas tran c_sp find v(xdut.sp) at=59.9u
+meas tran c_sn find v(xdut.sn) at=59.9u
+meas tran c_vcmfb find v(xdut.vcmfb) at=59.9u
+meas tran p1_outp find v(outp) at=49.9u
+meas tran p1_vcmfb find v(xdut.vcmfb) at=49.9u
+meas tran p1_outn find v(outn) at=49.9u
+* the CMFB's charge-sharing factor, from the clocked stage's own phase-1 to phase-2 step
+let kcm_meas = (c_vcmfb - p1_vcmfb)/(0.5*(c_outp + c_outn - p1_outp - p1_outn))
+print kcm_meas
+alterparam kcm = $&kcm_meas
+reset
+op
+let e1 = abs(v(f_outp) - tran1.c_outp)
+let e2 = abs(v(f_outn) - tran1.c_outn)
+let e3 = abs(v(f_sp) - tran1.c_sp)
+let e4 = abs(v(f_sn) - tran1.c_sn)
+let e5 = abs(v(f_vcmfb) - tran1.c_vcmfb)
+let m12 = 0.5*(e1 + e2 + abs(e1 - e2))
+let m34 = 0.5*(e3 + e4 + abs(e3 - e4))
+let m1234 = 0.5*(m12 + m34 + abs(m12 - m34))
+let op_err_mv = 1000*0.5*(m1234 + e5 + abs(m1234 - e5))
+let op_outp_v = v(f_outp)
+let op_vcmfb_v = v(f_vcmfb)
+print op_err_mv op_outp_v op_vcmfb_v
+ac dec 20 1 1G
+let a = (v(f_outp) - v(f_outn))/(v(f_ap) - v(f_an))
+let adb = db(a)
+meas ac dc_gain_db find adb at=1
+meas ac ugf when adb=0
+let gbw_mhz = ugf/1e6
+print dc_gain_db gbw_mhz
+.endc
+.end

@@ -1,0 +1,50 @@
+* phase2.inc: the amplify-phase network frozen for AC and .noise (included by ol, loop and noise),
+* beside the clocked whole stage (stage.inc) whose phase-2 end it must reproduce (review R9).
+* Frozen copy, nodes f_*: its own bias, the DAC at code 32, the switches of phase 2 (input and
+* bottom-plate switches on, summing-node and output resets off, all real tgates), the gain caps,
+* the VMA, the CMFB with its reset switch open, the comparator (precharging) and the 1 pF samplers.
+* The frozen network has no DC path at its summing nodes or at vcmfb: bench-only noiseless DC
+* paths are added (see the end of this file).
+* Loop probes (bench only, 0 V at DC): Vpp/Vpn in series with the VMA inputs (the VMA's gate is a
+* far higher impedance than the summing node, so a series voltage probe breaks the differential
+* loop cleanly), Vpc in series with vcmfb at the VMA (the CM loop; the stealer's gate, 65 fF,
+* against 200 fF of sense caps: the return is read without that load, about 2 dB optimistic).
+* The deck sets params vdf (differential input, V) and the AC magnitudes acd, acc, aci.
+Ibf vdd f_ibias 1u
+Xfb f_ibias f_itn f_itp f_vcn f_vcp f_vbn f_idac vdd 0 bias
+Xfdac vdd 0 0 0 0 0 0 f_idac f_trimp f_trimn vdd 0 trimdac
+Vfi f_ipsrc 0 DC {vcm+vdf/2} AC {aci}
+Efi f_insrc 0 vol='2*{vcm} - v(f_ipsrc)'
+Rfip f_ipsrc f_inp 10k noisy=0
+Rfin f_insrc f_inn 10k noisy=0
+Xfselp f_inp f_xp vdd 0 vdd 0 tgate
+Xfseln f_inn f_xn vdd 0 vdd 0 tgate
+Xfs2p f_xp f_bp vdd 0 vdd 0 tgate
+Xfs2n f_xn f_bn vdd 0 vdd 0 tgate
+Xfs1p f_bp vcm 0 vdd vdd 0 tgate
+Xfs1n f_bn vcm 0 vdd vdd 0 tgate
+Xfrsp f_sp vcm 0 vdd vdd 0 tgate
+Xfrsn f_sn vcm 0 vdd vdd 0 tgate
+Xfrop f_outp vcm 0 vdd vdd 0 tgate
+Xfron f_outn vcm 0 vdd vdd 0 tgate
+Xfcap f_bp f_sp f_outn f_bn f_sn f_outp 0 gaincaps
+Vpp f_ap f_sp DC 0 AC {acd}
+Vpn f_an f_sn DC 0 AC {acd} 180
+Xfv f_ap f_an f_outp f_outn f_vcmfbv f_itn f_itp f_vcn f_vcp f_trimp f_trimn vdd 0 vma
+Vpc f_vcmfbv f_vcmfb DC 0 AC {acc}
+Xfcm f_outp f_outn f_vcmfb vcm f_vbn 0 vdd vdd 0 cmfb
+Xfcmp f_outp f_outn 0 f_q f_qb vdd 0 comparator
+XfCLp f_outp vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
+XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
+* bench-only DC paths (noiseless): each floating node is pulled through a large resistor towards
+* the voltage that charge conservation gives it (a controlled source that loads nothing), so the DC
+* point is the clocked one and the outputs carry no DC load (the open-loop gain stays the VMA's).
+* sp: (Cs v(bp) + Cf v(outn)) / (Cs + Cf); vcmfb: vbn + kcm (output CM - vcm), kcm = 2 Cc / (2 Cc +
+* C_gate) as the charge sets it in phase 2 (the deck sets kcm from the clocked transient's own
+* phase-1 to phase-2 step). The resistors' corners lie a decade or more below the loop's crossover.
+Etp f_tp 0 vol='(20*v(f_bp) + v(f_outn))/21'
+Etn f_tn 0 vol='(20*v(f_bn) + v(f_outp))/21'
+Rdsp f_tp f_sp 10Meg noisy=0
+Rdsn f_tn f_sn 10Meg noisy=0
+Etc f_tc 0 vol='v(f_vbn) + {kcm}*(0.5*(v(f_outp) + v(f_outn)) - v(vcm))'
+Rdc f_tc f_vcmfb 30Meg noisy=0

@@ -1,0 +1,29 @@
+* stage.inc: the whole stage as every whole-circuit bench drives and loads it (included by decks).
+* The deck supplies vdd (source Vdd), the source nodes ipsrc and insrc (inputs), clksrc (clock),
+* b5s..b0s and cals (the code and cal, as logic levels), and the parameters vdd and vcm.
+* vcm reference through 1 kOhm, inputs through 10 kOhm, bias current 1 uA, clock through 100 Ohm.
+Vcm vcmsrc 0 {vcm}
+Rcm vcmsrc vcm 1k
+Rip ipsrc inp 10k
+Rin insrc inn 10k
+Ib vdd ibias 1u
+Rclk clksrc clk 100
+* the code and cal reach the stage through two inverters each (real edges and drive)
+Xi5a b5s b5x vdd 0 inv
+Xi5b b5x b5 vdd 0 inv
+Xi4a b4s b4x vdd 0 inv
+Xi4b b4x b4 vdd 0 inv
+Xi3a b3s b3x vdd 0 inv
+Xi3b b3x b3 vdd 0 inv
+Xi2a b2s b2x vdd 0 inv
+Xi2b b2x b2 vdd 0 inv
+Xi1a b1s b1x vdd 0 inv
+Xi1b b1x b1 vdd 0 inv
+Xi0a b0s b0x vdd 0 inv
+Xi0b b0x b0 vdd 0 inv
+Xica cals calx vdd 0 inv
+Xicb calx cal vdd 0 inv
+Xdut vdd 0 inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk risvma
+* the next stage's samplers: 1 pF kit MIM on each output
+XCLp outp vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
+XCLn outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
