@@ -1,0 +1,76 @@
+* loop bench: stability of the stage's two loops in the amplify phase, at the operating point that
+* the clocked stage has at the end of phase 2 (review R9: printed against the clocked transient's).
+* The differential loop is broken by series probes at the VMA inputs, the common-mode loop by a
+* series probe at the VMA's vcmfb pin (phase2.inc says why each break is clean enough).
+* Figures: pm_deg and its crossover fc_khz (differential loop, feedback factor of phase 2),
+* cm_pm_deg and cm_fc_khz (CM loop through the CMFB), op_err_mv.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/risvma.spice
+.param vdf=0 acd=0.5 acc=0 aci=0 kcm=0.78
+.include stage.inc
+.include phase2.inc
+Vdd vdd 0 {vdd}
+Vip ipsrc 0 {vcm}
+Vin insrc 0 {vcm}
+Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
+Vb5 b5s 0 {vdd}
+Vb4 b4s 0 0
+Vb3 b3s 0 0
+Vb2 b2s 0 0
+Vb1 b1s 0 0
+Vb0 b0s 0 0
+Vcal cals 0 0
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv)
+.control
+set num_threads=1
+echo "simulated: loop bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
+tran 20n 60u
+meas tran c_outp find v(outp) at=59.9u
+meas tran c_outn find v(outn) at=59.9u
+meas tran c_sp find v(xdut.sp) at=59.9u
+meas tran c_sn find v(xdut.sn) at=59.9u
+meas tran c_vcmfb find v(xdut.vcmfb) at=59.9u
+meas tran p1_outp find v(outp) at=49.9u
+meas tran p1_vcmfb find v(xdut.vcmfb) at=49.9u
+meas tran p1_outn find v(outn) at=49.9u
+* the CMFB's charge-sharing factor, from the clocked stage's own phase-1 to phase-2 step
+let kcm_meas = (c_vcmfb - p1_vcmfb)/(0.5*(c_outp + c_outn - p1_outp - p1_outn))
+print kcm_meas
+alterparam kcm = $&kcm_meas
+reset
+op
+let e1 = abs(v(f_outp) - tran1.c_outp)
+let e2 = abs(v(f_outn) - tran1.c_outn)
+let e3 = abs(v(f_sp) - tran1.c_sp)
+let e4 = abs(v(f_sn) - tran1.c_sn)
+let e5 = abs(v(f_vcmfb) - tran1.c_vcmfb)
+let m12 = 0.5*(e1 + e2 + abs(e1 - e2))
+let m34 = 0.5*(e3 + e4 + abs(e3 - e4))
+let m1234 = 0.5*(m12 + m34 + abs(m12 - m34))
+let op_err_mv = 1000*0.5*(m1234 + e5 + abs(m1234 - e5))
+let op_outp_v = v(f_outp)
+let op_vcmfb_v = v(f_vcmfb)
+print op_err_mv op_outp_v op_vcmfb_v
+ac dec 40 10 1G
+let t = -(v(f_sp) - v(f_sn))/(v(f_ap) - v(f_an))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0
+meas ac phc find tph at=fc
+let pm_deg = 180 + phc
+let fc_khz = fc/1000
+print pm_deg fc_khz
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @vpc[acmag] = 1
+ac dec 40 10 1G
+let tc = -v(f_vcmfb)/v(f_vcmfbv)
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+meas ac cfc when tcdb=0
+meas ac cphc find tcph at=cfc
+let cm_pm_deg = 180 + cphc
+let cm_fc_khz = cfc/1000
+print cm_pm_deg cm_fc_khz
+.endc
+.end
