@@ -8,6 +8,7 @@ PY      ?= python3
 BUILD   := build
 
 include mk/logic.mk
+include mk/flow.mk
 
 SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
@@ -20,6 +21,7 @@ help:
 	@echo "make netlists  schematics from xschem/cells, then SPICE netlists in build/xschem"
 	@echo "make rtl       the trim logic compiled for ngspice's d_cosim (Icarus)"
 	@echo "make sim       the whole circuit at typical: trims, then amplifies (signoff sim ... func)"
+	@echo "make flow      the trim logic through the kit's stock OpenROAD flow (sky130hd)"
 	@echo "make test      the project's own tests"
 
 tools:

@@ -1,0 +1,82 @@
+* noise bench: in-band input noise, 0.5 to 150 Hz, an estimate (ngspice has no periodic noise
+* analysis and its devices are silent in transient). The amplify-phase network is frozen at the
+* clocked stage's phase-2 operating point (review R9, op_err_mv) and its .noise output, across
+* outp - outn, is referred to the input by the closed-loop gain measured here. Parts:
+*   vn_ct_uvrms    continuous-time noise in band (1/f and thermal of every device in the frozen
+*                  network: VMA, bias, trim DAC at code 32, switches, CMFB)
+*   vn_fold_uvrms  the wideband (to 100 MHz) noise that each sample takes, folded into the band:
+*                  sampled once a period, white over 0..25 kHz, so times sqrt(149.5/25000)
+*   vn_ktc_uvrms   kT/C of the phase-1 reset and the phase-2 input switches on Cs, both sides:
+*                  4 kT/Cs per sample, folded likewise; Cs is measured here from the input current
+*   vn_uvrms       the root sum of squares of the three
+* Not included: the noise that phase 1 stores through the output reset switches (G_m R_on times the
+* VMA's noise, a few % at R_on = 10 kOhm), and the correlation between phases.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/risvma.spice
+.param vdf=0 acd=0 acc=0 aci=1 kcm=0.78
+Btk tkel 0 V=temper+273.15
+.include stage.inc
+.include phase2.inc
+Vdd vdd 0 {vdd}
+Vip ipsrc 0 {vcm}
+Vin insrc 0 {vcm}
+Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
+Vb5 b5s 0 {vdd}
+Vb4 b4s 0 0
+Vb3 b3s 0 0
+Vb2 b2s 0 0
+Vb1 b1s 0 0
+Vb0 b0s 0 0
+Vcal cals 0 0
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv) i(Vfi) v(tkel)
+.control
+set num_threads=1
+echo "simulated: noise bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
+tran 20n 60u
+meas tran tk_m find v(tkel) at=1u
+meas tran c_outp find v(outp) at=59.9u
+meas tran c_outn find v(outn) at=59.9u
+meas tran c_sp find v(xdut.sp) at=59.9u
+meas tran c_sn find v(xdut.sn) at=59.9u
+meas tran c_vcmfb find v(xdut.vcmfb) at=59.9u
+meas tran p1_outp find v(outp) at=49.9u
+meas tran p1_vcmfb find v(xdut.vcmfb) at=49.9u
+meas tran p1_outn find v(outn) at=49.9u
+* the CMFB's charge-sharing factor, from the clocked stage's own phase-1 to phase-2 step
+let kcm_meas = (c_vcmfb - p1_vcmfb)/(0.5*(c_outp + c_outn - p1_outp - p1_outn))
+print kcm_meas
+alterparam kcm = $&kcm_meas
+reset
+op
+let e1 = abs(v(f_outp) - tran1.c_outp)
+let e2 = abs(v(f_outn) - tran1.c_outn)
+let e3 = abs(v(f_sp) - tran1.c_sp)
+let e4 = abs(v(f_sn) - tran1.c_sn)
+let e5 = abs(v(f_vcmfb) - tran1.c_vcmfb)
+let m12 = 0.5*(e1 + e2 + abs(e1 - e2))
+let m34 = 0.5*(e3 + e4 + abs(e3 - e4))
+let m1234 = 0.5*(m12 + m34 + abs(m12 - m34))
+let op_err_mv = 1000*0.5*(m1234 + e5 + abs(m1234 - e5))
+let op_outp_v = v(f_outp)
+let op_vcmfb_v = v(f_vcmfb)
+print op_err_mv op_outp_v op_vcmfb_v
+save all
+ac dec 1 10 1k
+let gcl_v = abs(v(f_outp) - v(f_outn))/2
+let cs_f = abs(imag(i(Vfi)))/(2*pi*frequency)
+let gcl = real(gcl_v[0])
+let cs_pf = real(cs_f[2])*1e12
+print gcl cs_pf
+noise v(f_outp,f_outn) Vfi dec 20 0.5 150
+let vn_ct = onoise_total/ac1.gcl
+noise v(f_outp,f_outn) Vfi dec 10 0.5 100Meg
+let vn_wb = onoise_total/ac1.gcl
+let vn_fold = vn_wb*sqrt(149.5/25000)
+let vn_ktc = sqrt(4*1.380649e-23*tran1.tk_m/(ac1.cs_pf*1e-12)*149.5/25000)
+let vn_ct_uvrms = noise2.vn_ct*1e6
+let vn_fold_uvrms = vn_fold*1e6
+let vn_ktc_uvrms = vn_ktc*1e6
+let vn_uvrms = sqrt(noise2.vn_ct^2 + vn_fold^2 + vn_ktc^2)*1e6
+print vn_ct_uvrms vn_fold_uvrms vn_ktc_uvrms vn_uvrms
+.endc
+.end
