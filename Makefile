@@ -13,7 +13,7 @@ include mk/flow.mk
 SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all help tools sch netlists rtl sim test clean
+.PHONY: all help tools sch netlists sim test signoff clean
 all: netlists rtl
 
 help:
@@ -41,6 +41,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(BUILD)/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the main job: the whole circuit at typical, trimming then amplifying (prints its figures)
+sim: netlists rtl
+	signoff sim signoff/risvma.toml func --corner tt
+
+test: tools rtl
+	bash tests/run_all.sh
+
+# the sign-off itself, every check and corner (minutes; CI runs it)
+signoff: netlists rtl
+	signoff run signoff/risvma.toml
 
 clean:
 	rm -rf $(BUILD)

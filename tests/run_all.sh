@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# The project's own tests (make test). Each check below passes or fails; a check that cannot run
+# (a missing tool, file or line) fails. Ends with the line "N passed, M failed".
+set -u
+cd "$(dirname "$0")/.."
+pass=0; fail=0; failed=()
+check() {   # check NAME COMMAND...
+  local name=$1; shift
+  if "$@" > "build/tests/$name.log" 2>&1; then
+    pass=$((pass + 1)); echo "pass  $name"
+  else
+    fail=$((fail + 1)); failed+=("$name"); echo "FAIL  $name (build/tests/$name.log)"; tail -5 "build/tests/$name.log" | sed 's/^/      /'
+  fi
+}
+mkdir -p build/tests
+
+# the schematic typist: known answers and garbled descriptions
+check mksch python3 -m unittest tests/test_mksch.py
+
+# generated files are committed with their generators: they must equal a fresh run
+gen_fresh() {
+  local t; t=$(mktemp -d)
+  python3 xschem/cells/gaincaps_gen.py > "$t/gaincaps.cell" || return 1
+  cmp "$t/gaincaps.cell" xschem/cells/gaincaps.cell || return 1
+  python3 xschem/cells/trimdac_gen.py > "$t/trimdac.cell" || return 1
+  cmp "$t/trimdac.cell" xschem/cells/trimdac.cell || return 1
+  for c in xschem/cells/*.cell; do
+    n=$(basename "$c" .cell)
+    python3 xschem/mksch.py "$c" "$t/$n.sch" || return 1
+    cmp "$t/$n.sch" "xschem/$n.sch" || return 1
+  done
+  rm -rf "$t"
+}
+check generated gen_fresh
+
+# every leaf cell netlists into a subcircuit of its name (make netlists checks each)
+check netlists make -s netlists
+
+# the trim logic: self-checking bench, reset test (unknown outputs), synthesis without latches
+check logic make -s test-logic
+check synth make -s synth-logic
+
+# the logic acting through ngspice's d_cosim with real-edged bridges
+check dcosim env ROOT="$PWD" make -s dcosim-demo
+
+echo "tests failed: ${failed[*]:-none}"
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]
