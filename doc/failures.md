@@ -1,0 +1,63 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, its fix, and the run that showed it. Runs are at tt
+(1.8 V, 27 C) on the schematic netlists unless named.
+
+## VMA and bias
+
+1. **Smoother and bias fractions 2.6 times too large.** PMOS sources scaled by width (W = 0.5 and
+   1 um against the 4 um unit) carried 0.33 and 0.44 uA where 0.125 and 0.25 uA were meant
+   (operating-point run of the VMA with its bias). Cause: narrow PMOS carry far more current than
+   W/L says in this kit. Fix: PMOS fractions scaled by L at the unit width (L = 8, 16, two L = 16 in
+   series), never by W.
+2. **PMOS current amplifier boosted 11 times instead of 3.5.** classab at tt gave a sourcing peak
+   of 25.7 uA from 2.3 uA in. Cause: the composite load (the C limiter's gate) was drawn at 1/8 of
+   A, B and C by width, down to W = 0.45 um, so it did not copy the current amplifier (narrow-width
+   effect again). Fix: the PMOS side is built of 2 um fingers (A = B = 10, D = 5, C = 2 fingers) and
+   its composite load is A/2, C/2, B/2 at I_tail/2; peak 8.8 uA at tt.
+3. **Sinking peak only 5.4 times quiescent at ss.** Once classab judged the weaker direction
+   (below), the NMOS path gave 5.7 uA at ss. Cause: its composite load was fed by an L = 16 PMOS
+   copy of the tail source, which falls short at the slow corner, so the C limiter's gate sat low
+   against the current amplifier's. Fix: the composite load at I_tail/2 from a whole unit source,
+   and C at W/L 2.4 (k_AB 5.2 in weak inversion). peak_ratio 8.2 at ss, 8.5 at tt, 7.0 at ff
+   (`signoff sim signoff/risvma.toml classab --corner ss|tt|ff`).
+4. **Open-loop DC gain 62 dB at tt.** (ol bench, after its own fix below.) Cause: cascodes at
+   L = 0.5 limited the output resistance. Fix: cascodes at L = 1 (and their bias copies): 68.7 dB at
+   tt, 68.5 dB at ss.
+5. **In-band noise 14.6 uV at tt against 12 uV.** (noise bench.) Cause: 1/f of the NMOS current
+   amplifier's A diodes and output devices at W*L = 20 and 10 um^2 (5.8 and 5.6 uV each, read from
+   the .noise contributions). Fix: those devices (with B, C and the composite load, to keep the
+   ratios) at L = 2 and twice the width: 10.6 uV at tt.
+
+## Benches and measurements
+
+6. **The open-loop gain read 56 dB because of the bench.** The first frozen phase-2 network had
+   plain resistors across Cs and Cf as its DC paths; at 1 Hz they loaded each output with about
+   21 MOhm. Fix: each floating node is pulled, through a large noiseless resistor, to the voltage
+   that charge conservation gives it, made by a controlled source that loads nothing
+   (benches/phase2.inc).
+7. **Operating-point error 5.2 mV against the clocked transient (R9).** Cause: the CMFB's DC path
+   took the sense caps' division as 1, where the stealer's gate capacitance makes it 0.78. Fix:
+   the bench reads the division from the clocked stage's own phase-1 to phase-2 step and sets the
+   DC path with it; op_err_mv 0.2 mV.
+8. **classab hid a weak direction.** peak_ratio took the larger of the sourced and sunk peaks, so
+   a current amplifier that had lost its boost (the planted C-sized-as-B slip) still passed at
+   11.3. Fix: the figure is the weaker direction, which bounds slewing.
+9. **ngspice .control comparisons wrote files.** `a < b ? a : b` in a `let` redirected output to a
+   file and left the figure undefined. Fix: min and max as 0.5*(a + b -+ |a - b|).
+
+## Other blocks
+
+10. **Trim DAC over its 0.7 uA budget** at Iu = 9 nA (0.73 uA). Fix: Iu = 8.5 nA (I_ref 136 nA).
+    A half unit made of two stacked unit devices gave 0.58 Iu (the upper device not saturated);
+    fixed by the unit width at twice the length (0.499 to 0.501 Iu at tt, ss, ff). The bit
+    inverters at L = 0.15 leaked 21 nA each when off at ff; L = 1 removed it
+    (benches/blocks/trimdac.sp).
+11. **Comparator input capacitance 53 fF against the 20 fF budget** (benches/blocks/comparator.sp,
+    tt, ss, ff). Cause: sigma(Vos) <= 1 mV needs an input pair of about 32 um^2, which is at least
+    38 fF of gate in precharge; the two budgets cannot both hold. Kept the offset (it feeds the
+    binding offset row); the 1 pF sampler and the rows see the larger load. Open, listed in
+    signoff/pending.
+12. **Clock generator 0.22 uA against 0.2 uA for clocks and switches** (benches/blocks/clkgen.sp,
+    tt): the eight 200 fF switch loads alone take 0.14 uA at 50 kHz. The supply row (20 uA) is far
+    from binding; the budget line is noted, not met.
