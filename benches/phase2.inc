@@ -12,7 +12,15 @@
 * The deck sets params vdf (differential input, V) and the AC magnitudes acd, acc, aci.
 Ibf vdd f_ibias 1u
 Xfb f_ibias f_itn f_itp f_vcn f_vcp f_vbn f_idac vdd 0 bias
-Xfdac vdd 0 0 0 0 0 0 f_idac f_trimp f_trimn vdd 0 trimdac
+* the DAC's code as static levels (params fb5..fb0 in volts; mid-scale 32 by default)
+.param fb5={vdd} fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
+Vfb5 f_b5 0 {fb5}
+Vfb4 f_b4 0 {fb4}
+Vfb3 f_b3 0 {fb3}
+Vfb2 f_b2 0 {fb2}
+Vfb1 f_b1 0 {fb1}
+Vfb0 f_b0 0 {fb0}
+Xfdac f_b5 f_b4 f_b3 f_b2 f_b1 f_b0 0 f_idac f_trimp f_trimn vdd 0 trimdac
 Vfi f_ipsrc 0 DC {vcm+vdf/2} AC {aci}
 Efi f_insrc 0 vol='2*{vcm} - v(f_ipsrc)'
 Rfip f_ipsrc f_inp 10k noisy=0
