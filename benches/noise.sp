@@ -17,7 +17,7 @@
 * VMA's noise, a few % at R_on = 10 kOhm), and the correlation between phases.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
-.param vdf=0 acd=0 acc=0 aci=1 kcm=0.78
+.param vdf=0 acd=0 acc=0 aci=1 kcm=0.78 cm1d=0
 Btk tkel 0 V=temper+273.15
 .csparam vddc={vdd}
 .include stage.inc
@@ -33,7 +33,7 @@ Vb2 b2s 0 0
 Vb1 b1s 0 0
 Vb0 b0s 0 0
 Vcal cals 0 0
-.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv) i(Vfi) v(tkel)
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv) i(Vfi) v(tkel) v(vcm)
 .control
 set num_threads=1
 echo "simulated: noise bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
@@ -47,10 +47,14 @@ meas tran c_vcmfb find v(xdut.vcmfb) at=59.9u
 meas tran p1_outp find v(outp) at=49.9u
 meas tran p1_vcmfb find v(xdut.vcmfb) at=49.9u
 meas tran p1_outn find v(outn) at=49.9u
+meas tran p1_vcm find v(vcm) at=49.9u
 * the CMFB's charge-sharing factor, from the clocked stage's own phase-1 to phase-2 step
 let kcm_meas = (c_vcmfb - p1_vcmfb)/(0.5*(c_outp + c_outn - p1_outp - p1_outn))
 print kcm_meas
 alterparam kcm = $&kcm_meas
+let cm1d_meas = 0.5*(p1_outp + p1_outn) - p1_vcm
+print cm1d_meas
+alterparam cm1d = $&cm1d_meas
 reset
 op
 let e1 = abs(v(f_outp) - tran1.c_outp)

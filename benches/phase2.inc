@@ -47,12 +47,16 @@ XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 * bench-only DC paths (noiseless): each floating node is pulled through a large resistor towards
 * the voltage that charge conservation gives it (a controlled source that loads nothing), so the DC
 * point is the clocked one and the outputs carry no DC load (the open-loop gain stays the VMA's).
-* sp: (Cs v(bp) + Cf v(outn)) / (Cs + Cf); vcmfb: vbn + kcm (output CM - vcm), kcm = 2 Cc / (2 Cc +
-* C_gate) as the charge sets it in phase 2 (the deck sets kcm from the clocked transient's own
-* phase-1 to phase-2 step). The resistors' corners lie a decade or more below the loop's crossover.
-Etp f_tp 0 vol='(20*v(f_bp) + v(f_outn))/21'
-Etn f_tn 0 vol='(20*v(f_bn) + v(f_outp))/21'
+* sp: (Cs v(bp) + Cf (v(outn) - cm1d)) / (Cs + Cf); vcmfb: vbn + kcm (output CM - vcm - cm1d),
+* where cm1d is the output CM's distance from vcm at the end of phase 1 (the reset switches carry
+* the VMA's current, so the outputs sit a few mV off vcm when Cf and the sense caps take their
+* charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets it in phase 2 (the deck sets cm1d
+* and kcm from the clocked transient's own phase-1 end and its phase-1 to phase-2 step; without
+* cm1d the frozen outputs sat 1.4 mV off the clocked ones at ss). The resistors' corners lie a
+* decade or more below the loop's crossover.
+Etp f_tp 0 vol='(20*v(f_bp) + v(f_outn) - {cm1d})/21'
+Etn f_tn 0 vol='(20*v(f_bn) + v(f_outp) - {cm1d})/21'
 Rdsp f_tp f_sp 10Meg noisy=0
 Rdsn f_tn f_sn 10Meg noisy=0
-Etc f_tc 0 vol='v(f_vbn) + {kcm}*(0.5*(v(f_outp) + v(f_outn)) - v(vcm))'
+Etc f_tc 0 vol='v(f_vbn) + {kcm}*(0.5*(v(f_outp) + v(f_outn)) - v(vcm) - {cm1d})'
 Rdc f_tc f_vcmfb 30Meg noisy=0

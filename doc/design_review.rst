@@ -26,7 +26,7 @@ silent in transient).
 majority over VOTES periods (default 31); the noiseless transistor benches build it with VOTES = 1.
 tests/logic/tb_sar_trim.sv runs VOTES = 3 and 31 against a comparator stand-in that is wrong on a
 share of its decisions. Injecting the sampled noise into the model bench waits for the model
-(signoff/pending: model).
+(signoff/pending: noise_model).
 
 3. A half-unit rounding cell shifts the search by a quarter LSB
 ----------------------------------------------------------------
@@ -42,6 +42,10 @@ at tt, ss and ff, and the trim bench's residual_lsb at the end of the search is 
 The DAC's currents enter the active loads, so its reference mirror's noise appears scaled by the
 correction it makes; at code 63 this can be several uV.
 
-*Status: partly handled, still open (listed).* The noise bench's frozen network carries the real
-bias cell and the trim DAC at code 32, so their noise is in vn_ct at mid-scale. Codes 0 and 63 are
-not run yet: signoff/pending row noise_dac_codes.
+*Status: fixed.* The noise bench's frozen network carries the real bias cell and the trim DAC,
+and runs its continuous-time part at codes 32, 63 and 0; vn_uvrms is the worst of the three. At
+first codes 0 and 63 gave 14.1 uV at ff against 11.9 uV at code 32 (doc/failures.md, 13): the
+DAC's sink hung from the NMOS unit diode, which copies the bench current through two more mirrors.
+The sink now takes its gate from the bench-current diode, as the tails do, and it and that diode
+are larger; the NMOS current amplifier moved to L = 4. Now, from `signoff sim signoff/risvma.toml
+noise --corner ff` on the schematic: 10.45 uVrms worst (12 allowed).

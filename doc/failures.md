@@ -61,3 +61,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 12. **Clock generator 0.22 uA against 0.2 uA for clocks and switches** (benches/blocks/clkgen.sp,
     tt): the eight 200 fF switch loads alone take 0.14 uA at 50 kHz. The supply row (20 uA) is far
     from binding; the budget line is noted, not met.
+13. **In-band noise 14.1 uV at ff at trim codes 0 and 63** (noise bench, schematic, ff, before the
+    fix; 11.9 uV at code 32). Cause: the trim DAC's reference chain. Its sink MD (W = 0.5, L = 7)
+    hung from the NMOS unit diode MN, which itself copies the bench current through MRP and the
+    PMOS diode MPN; at full-scale correction (31.5 LSB) each of their 1/f fluctuations reaches the
+    input as 31.5 LSB x dI/I (output contributions of MD, MN and MPN: 97, 86 and 36 uV, read from
+    the .noise listing). Fix: MD takes its gate from the bench-current diode MR, as every tail
+    does, so that diode's noise moves the DAC and the pairs' gm together; MD at W = 1.5, L = 20;
+    MR and MRP at W = 6, L = 12; and the NMOS current amplifier (A, B, C, D, composite load) at
+    L = 4 with the same W/L, which lowered the code-32 figure at ff from 11.9 to 10.0 uV.
+14. **The kit has no nfet_01v8 bin past L = 20 at ff.** MD at L = 28 stopped the ff run with
+    "could not find a valid modelname". MD stays at L = 20 and takes its area in width.
+15. **Operating-point error 1.42 mV at ss after the L = 4 change (R9)** (ol bench, ss). Cause: the
+    frozen network's DC paths put the phase-1 output common mode at vcm, where the reset switches,
+    carrying the VMA's current, leave it a few mV away when Cf and the sense caps take their charge.
+    Fix: the deck reads that distance (cm1d) from its own clocked transient at the end of phase 1
+    and the DC paths subtract it: 0.014 mV at ss.

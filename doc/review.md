@@ -14,8 +14,8 @@ yet run" says why.
 | R5 | B pair could latch after cut-off | overload bench under mismatch (8 samples a corner), classab up and down with hysteresis | recover row and hysteresis_mv in README results; smoother I_min into every current-amplifier input (xschem/cells/vma.cell) |
 | R6 | mirror pole against device area | loop bench pm_deg at every corner; classab peak_ratio at ss | both met (README) |
 | R7 | plain pfet pair has no headroom at ss | ol and settle at ss | both met at ss; lvt PMOS pair. The crossing runs (slow and cold; fast and hot at low supply) are not yet run: listed in signoff/pending |
-| R8 | gain error at ss | gain bench at every corner (schematic; extraction waits for the layout) | gain met at every corner on the schematic; DC gain 68 dB at ss (ol). Extracted runs not yet run: no layout |
-| R9 | frozen benches had no DC point; settle from vcm | ol, loop and noise print op_err_mv against the clocked transient; settle prints start_level_v | op_err_mv about 0.2 mV at tt; settle starts at -0.50 V |
+| R8 | gain error at ss | gain bench at every corner (schematic; extraction waits for the layout) | gain met at every corner on the schematic; DC gain 69.1 dB at ss (ol). Extracted runs not yet run: no layout |
+| R9 | frozen benches had no DC point; settle from vcm | ol, loop and noise print op_err_mv against the clocked transient; settle prints start_level_v | op_err_mv at most 0.33 mV (ff; 0.11 at tt, 0.015 at ss); settle starts at -0.50 V |
 | R10 | phase-1 storage cut the trim's reach | gain bench trim_range_mv at every corner | trim_range met at every corner |
 | R11 | C limiter's gate bias at the wrong density | classab peak_ratio and hysteresis at every corner | peak_ratio and hysteresis_mv in README; composite loads at the current amplifiers' peak density (NMOS and PMOS at I_tail/2) |
 | R12 | switch across Cf leaks in phase 2 | settle drift_mv over the held output's last 2 us; gain at ff | drift well under 1 mV; gain met at ff. No switch across Cf |
