@@ -24,36 +24,9 @@ Vcal cals 0 0
 set num_threads=1
 echo "simulated: ol bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
 tran 20n 60u
-meas tran c_outp find v(outp) at=59.9u
-meas tran c_outn find v(outn) at=59.9u
-meas tran c_sp find v(xdut.sp) at=59.9u
-meas tran c_sn find v(xdut.sn) at=59.9u
-meas tran c_vcmfb find v(xdut.vcmfb) at=59.9u
-meas tran p1_outp find v(outp) at=49.9u
-meas tran p1_vcmfb find v(xdut.vcmfb) at=49.9u
-meas tran p1_outn find v(outn) at=49.9u
-meas tran p1_vcm find v(vcm) at=49.9u
-* the CMFB's charge-sharing factor, from the clocked stage's own phase-1 to phase-2 step
-let kcm_meas = (c_vcmfb - p1_vcmfb)/(0.5*(c_outp + c_outn - p1_outp - p1_outn))
-print kcm_meas
-alterparam kcm = $&kcm_meas
-let cm1d_meas = 0.5*(p1_outp + p1_outn) - p1_vcm
-print cm1d_meas
-alterparam cm1d = $&cm1d_meas
-reset
-op
-let e1 = abs(v(f_outp) - tran1.c_outp)
-let e2 = abs(v(f_outn) - tran1.c_outn)
-let e3 = abs(v(f_sp) - tran1.c_sp)
-let e4 = abs(v(f_sn) - tran1.c_sn)
-let e5 = abs(v(f_vcmfb) - tran1.c_vcmfb)
-let m12 = 0.5*(e1 + e2 + abs(e1 - e2))
-let m34 = 0.5*(e3 + e4 + abs(e3 - e4))
-let m1234 = 0.5*(m12 + m34 + abs(m12 - m34))
-let op_err_mv = 1000*0.5*(m1234 + e5 + abs(m1234 - e5))
-let op_outp_v = v(f_outp)
-let op_vcmfb_v = v(f_vcmfb)
-print op_err_mv op_outp_v op_vcmfb_v
+.endc
+.include phase2_op.inc
+.control
 ac dec 20 1 1G
 let a = (v(f_outp) - v(f_outn))/(v(f_ap) - v(f_an))
 let adb = db(a)

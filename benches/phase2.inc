@@ -50,7 +50,7 @@ XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 * sp: (Cs v(bp) + Cf (v(outn) - cm1d)) / (Cs + Cf); vcmfb: vbn + kcm (output CM - vcm - cm1d),
 * where cm1d is the output CM's distance from vcm at the end of phase 1 (the reset switches carry
 * the VMA's current, so the outputs sit a few mV off vcm when Cf and the sense caps take their
-* charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets it in phase 2 (the deck sets cm1d
+* charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets it in phase 2 (phase2_op.inc sets cm1d
 * and kcm from the clocked transient's own phase-1 end and its phase-1 to phase-2 step; without
 * cm1d the frozen outputs sat 1.4 mV off the clocked ones at ss). The resistors' corners lie a
 * decade or more below the loop's crossover.
