@@ -9,17 +9,6 @@
 .param vdf=0 acd=0.5 acc=0 aci=0 kcm=0.78 cm1d=0
 .include stage.inc
 .include phase2.inc
-Vdd vdd 0 {vdd}
-Vip ipsrc 0 {vcm}
-Vin insrc 0 {vcm}
-Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
-Vb5 b5s 0 {vdd}
-Vb4 b4s 0 0
-Vb3 b3s 0 0
-Vb2 b2s 0 0
-Vb1 b1s 0 0
-Vb0 b0s 0 0
-Vcal cals 0 0
 .save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb) v(xdut.vbn) v(f_outp) v(f_outn) v(f_sp) v(f_sn) v(f_vcmfb) v(f_ap) v(f_an) v(f_vcmfbv) v(vcm)
 .control
 set num_threads=1

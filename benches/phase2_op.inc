@@ -1,11 +1,11 @@
 * phase2_op.inc: the operating-point step shared by the ol, loop and noise benches (review R9).
-* Include it after the bench's own .control block that runs the clocked stage (tran 20n 60u, code
-* 32, inputs at vcm); its .control block runs next, in file order. It reads the clocked stage at the
-* end of phase 2 (59.9 us) and of phase 1 (49.9 us), sets the frozen network's kcm and cm1d
-* (phase2.inc) from them, re-solves the frozen network's operating point and prints op_err_mv, the
-* worst distance of outp, outn, sp, sn and vcmfb from the clocked values, with op_outp_v and
-* op_vcmfb_v. The bench's .save must name v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmfb)
-* v(vcm) and the frozen nodes.
+* Include it after the bench's own .control block that runs the clocked stage (tran 20n 60u; the
+* stage is driven by phase2.inc at code 32, inputs at vcm); its .control block runs next, in file
+* order. It reads the clocked stage at the end of phase 2 (59.9 us) and of phase 1 (49.9 us), sets
+* the frozen network's kcm and cm1d (phase2.inc) from them, re-solves the frozen network's operating
+* point and prints op_err_mv, the worst distance of outp, outn, sp, sn and vcmfb from the clocked
+* values, with op_outp_v and op_vcmfb_v. The bench's .save must name v(outp) v(outn) v(xdut.sp)
+* v(xdut.sn) v(xdut.vcmfb) v(vcm) and the frozen nodes.
 .control
 meas tran c_outp find v(outp) at=59.9u
 meas tran c_outn find v(outn) at=59.9u
