@@ -60,7 +60,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     signoff/pending.
 12. **Clock generator 0.22 uA against 0.2 uA for clocks and switches** (benches/blocks/clkgen.sp,
     tt): the eight 200 fF switch loads alone take 0.14 uA at 50 kHz. The supply row (20 uA) is far
-    from binding; the budget line is noted, not met.
+    from binding; the budget line is not met and is listed in signoff/pending (clkgen_budget).
 13. **In-band noise 14.1 uV at ff at trim codes 0 and 63** (noise bench, schematic, ff, before the
     fix; 11.9 uV at code 32). Cause: the trim DAC's reference chain. Its sink MD (W = 0.5, L = 7)
     hung from the NMOS unit diode MN, which itself copies the bench current through MRP and the
