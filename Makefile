@@ -9,6 +9,7 @@ BUILD   := build
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/layout.mk
 
 SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))

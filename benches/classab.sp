@@ -1,58 +1,156 @@
-* classab bench: the VMA's class-AB current boost at DC (Variable-Mirror Amplifier, Section III-A).
-* The VMA with its bias cell; outputs held at vcm by bench sources (their currents are the output
-* currents), vcmfb at vbn as in the reset phase, trim DAC inputs idle (no current). The differential
-* input is swept from -0.8 V to +0.8 V and back (inputs around vcm).
-* Figures: peak_ratio = peak output current in the weaker direction (the smaller of the largest
-* sourced and the largest sunk current, which bounds slewing) / quiescent output-branch current (the
-* current of the NMOS output device at zero input), efficiency = peak output current / VMA supply current at zero
-* input, hysteresis_mv = the widest gap between the up and down sweeps' input at equal output
-* current (a latch of the cross-coupled B pair shows here, review R5 and R11).
+* classab bench: the VMA's class-AB current boost at DC (Variable-Mirror Amplifier, Section III-A),
+* with everything that feeds the VMA in operation (review R15): its bias cell, the trim DAC fed by
+* the bias cell's reference at codes 0, 32 and 63 (cal low, the rounding cell split), and the
+* common-mode loop closed through a DC stand-in of the switched-capacitor CMFB (vcmfb = vbn +
+* kcm (output CM - vcm), the charge-sharing law the cell obeys in phase 2; kcm 0.86 from the cmfb
+* block bench). The outputs are tied together through a 0 V source, whose current is the
+* differential output current. At each code the loop is first solved at zero input (2 MOhm from
+* each output to vcm stands for the capacitors' DC path), giving the vcmfb it settles to; the sweep
+* then holds vcmfb there and the output common mode at vcm (2 Ohm from each output, so that the
+* common-mode current splits equally and the 0 V source carries the differential current alone), as the closed loop does while
+* the output swings differentially (a loop held closed through the sweep met a DC solution only by
+* gmin stepping at every point). The differential input is
+* swept from -0.8 V to +0.8 V and back about vcm, at each code.
+* Figures, at each code (suffix _c0, _c32, _c63) and the worst of the three:
+*   peak_ratio  = peak differential output current in the weaker direction (the smaller of the
+*                 largest sourced and largest sunk, which bounds slewing) / quiescent output-branch
+*                 current (the mean of the two NMOS output devices' currents where the differential
+*                 current crosses zero on the up sweep)
+*   efficiency  = that peak / VMA supply current at the same balance point
+*   hysteresis_mv = gap between the up and down sweeps' zero crossings (a latch of the
+*                 cross-coupled B pair shows here, review R5 and R11)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vcm=0.9
+.param kcm=0.86 sel=1 rcm=2Meg vfb=0.6 cb5={vdd} cb4=0 cb3=0 cb2=0 cb1=0 cb0=0
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Ib vdd ibias 1u
 Xb ibias itn itp vcn vcp vbn idac vdd 0 bias
-* the DAC reference sink is loaded by a bench diode-level source (no DAC in this bench)
-Vdac idac 0 {vdd-0.6}
+Vb5 b5 0 {cb5}
+Vb4 b4 0 {cb4}
+Vb3 b3 0 {cb3}
+Vb2 b2 0 {cb2}
+Vb1 b1 0 {cb1}
+Vb0 b0 0 {cb0}
+Xdac b5 b4 b3 b2 b1 b0 0 idac trimp trimn vdd 0 trimdac
 Vd vd 0 0
 Eip inp 0 vol='{vcm} + v(vd)/2'
 Ein inn 0 vol='{vcm} - v(vd)/2'
-Vop outp 0 {vcm}
-Von outn 0 {vcm}
-Xv inp inn outp outn vbn itn itp vcn vcp trimp trimn vdda 0 vma
+Vo outp outn 0
+Rcmp outp vcm0 {rcm}
+Rcmn outn vcm0 {rcm}
+Vcm0 vcm0 0 {vcm}
+Ecm vcmfb 0 vol='{sel}*(v(vbn) + {kcm}*(0.5*(v(outp) + v(outn)) - {vcm})) + (1 - {sel})*{vfb}'
+Xv inp inn outp outn vcmfb itn itp vcn vcp trimp trimn vdda 0 vma
+.csparam vddc={vdd}
 .control
 set num_threads=1
-echo "simulated: classab bench, cells vma and bias (transistors, schematic netlists), outputs held at vcm"
-save all @m.xv.xmo1.msky130_fd_pr__nfet_01v8[id]
-dc Vd -0.8 0.8 0.002
-let iq = abs(@m.xv.xmo1.msky130_fd_pr__nfet_01v8[id])
-let iout_up = -i(Vop)
-let iv_up = -i(Vdda)
-let vd_up = v(vd)
-meas dc iq0 find iq at=0
-meas dc ivma0 find iv_up at=0
-let ipk_src = maximum(iout_up)
-let ipk_snk = maximum(-iout_up)
-dc Vd 0.8 -0.8 -0.002
-let iout_dn = -i(Vop)
-let vd_dn = v(vd)
-let ipk_src = maximum(iout_dn)
-let ipk_snk = maximum(-iout_dn)
-* hysteresis: the input at which the output current crosses zero, up and down
-meas dc x_dn when iout_dn=0
-setplot dc1
-meas dc x_up when iout_up=0
-let hysteresis_mv = abs(x_up - dc2.x_dn)*1000
-let src = 0.5*(ipk_src + dc2.ipk_src + abs(ipk_src - dc2.ipk_src))
-let snk = 0.5*(ipk_snk + dc2.ipk_snk + abs(ipk_snk - dc2.ipk_snk))
-let peak = 0.5*(src + snk - abs(src - snk))
-let isource_ua = src*1e6
-let isink_ua = snk*1e6
-let peak_ratio = peak/iq0
-let efficiency = peak/ivma0
-let iq_ua = iq0*1e6
-let ipeak_ua = peak*1e6
-print peak_ratio efficiency hysteresis_mv iq_ua ipeak_ua isource_ua isink_ua
+echo "simulated: classab bench, cells vma, bias and trimdac (transistors, schematic netlists), codes 0, 32, 63, CM loop closed by its DC stand-in"
+let k = 0
+while k lt 3
+  if k eq 0
+    alterparam cb5 = 0
+    alterparam cb4 = 0
+    alterparam cb3 = 0
+    alterparam cb2 = 0
+    alterparam cb1 = 0
+    alterparam cb0 = 0
+  end
+  if k eq 1
+    alterparam cb5 = $&vddc
+  end
+  if k eq 2
+    alterparam cb4 = $&vddc
+    alterparam cb3 = $&vddc
+    alterparam cb2 = $&vddc
+    alterparam cb1 = $&vddc
+    alterparam cb0 = $&vddc
+  end
+  alterparam sel = 1
+  alterparam rcm = 2Meg
+  reset
+  op
+  let vfb_bal = v(vcmfb)
+  alterparam vfb = $&vfb_bal
+  alterparam sel = 0
+  alterparam rcm = 2
+  reset
+  save all @m.xv.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xv.xmo2.msky130_fd_pr__nfet_01v8[id]
+  dc Vd -0.8 0.8 0.002
+  let iout_up = i(Vo)
+  let iq_up = 0.5*(abs(@m.xv.xmo1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv.xmo2.msky130_fd_pr__nfet_01v8[id]))
+  let iv_up = -i(Vdda)
+  meas dc x_up when iout_up=0
+  meas dc iq0 find iq_up when iout_up=0
+  meas dc iv0 find iv_up when iout_up=0
+  let src_up = maximum(iout_up)
+  let snk_up = maximum(-iout_up)
+  set sup = $&src_up
+  set kup = $&snk_up
+  set xup = $&x_up
+  set iqb = $&iq0
+  set ivb = $&iv0
+  dc Vd 0.8 -0.8 -0.002
+  let iout_dn = i(Vo)
+  meas dc x_dn when iout_dn=0
+  let src_dn = maximum(iout_dn)
+  let snk_dn = maximum(-iout_dn)
+  let src_up = $sup
+  let snk_up = $kup
+  let x_up = $xup
+  let iq0 = $iqb
+  let iv0 = $ivb
+  let src = 0.5*(src_up + src_dn + abs(src_up - src_dn))
+  let snk = 0.5*(snk_up + snk_dn + abs(snk_up - snk_dn))
+  let peak = 0.5*(src + snk - abs(src - snk))
+  let ratio = peak/iq0
+  let eff = peak/iv0
+  let hys = abs(x_up - x_dn)*1000
+  let iq_ua = iq0*1e6
+  let ipk_ua = peak*1e6
+  if k eq 0
+    set r0 = $&ratio
+    set e0 = $&eff
+    set h0 = $&hys
+    set q0 = $&iq_ua
+    set p0 = $&ipk_ua
+  end
+  if k eq 1
+    set r32 = $&ratio
+    set e32 = $&eff
+    set h32 = $&hys
+    set q32 = $&iq_ua
+    set p32 = $&ipk_ua
+  end
+  if k eq 2
+    set r63 = $&ratio
+    set e63 = $&eff
+    set h63 = $&hys
+    set q63 = $&iq_ua
+    set p63 = $&ipk_ua
+  end
+  let k = k + 1
+end
+let peak_ratio_c0 = $r0
+let efficiency_c0 = $e0
+let hysteresis_c0_mv = $h0
+let iq_c0_ua = $q0
+let ipeak_c0_ua = $p0
+let peak_ratio_c32 = $r32
+let efficiency_c32 = $e32
+let hysteresis_c32_mv = $h32
+let iq_c32_ua = $q32
+let ipeak_c32_ua = $p32
+let peak_ratio_c63 = $r63
+let efficiency_c63 = $e63
+let hysteresis_c63_mv = $h63
+let iq_c63_ua = $q63
+let ipeak_c63_ua = $p63
+let r1 = 0.5*(peak_ratio_c0 + peak_ratio_c32 - abs(peak_ratio_c0 - peak_ratio_c32))
+let peak_ratio = 0.5*(r1 + peak_ratio_c63 - abs(r1 - peak_ratio_c63))
+let e1 = 0.5*(efficiency_c0 + efficiency_c32 - abs(efficiency_c0 - efficiency_c32))
+let efficiency = 0.5*(e1 + efficiency_c63 - abs(e1 - efficiency_c63))
+let h1 = 0.5*(hysteresis_c0_mv + hysteresis_c32_mv + abs(hysteresis_c0_mv - hysteresis_c32_mv))
+let hysteresis_mv = 0.5*(h1 + hysteresis_c63_mv + abs(h1 - hysteresis_c63_mv))
+print peak_ratio efficiency hysteresis_mv peak_ratio_c0 peak_ratio_c32 peak_ratio_c63 iq_c0_ua iq_c32_ua iq_c63_ua ipeak_c0_ua ipeak_c32_ua ipeak_c63_ua hysteresis_c0_mv hysteresis_c32_mv hysteresis_c63_mv efficiency_c0 efficiency_c32 efficiency_c63
 .endc
 .end

@@ -1,8 +1,12 @@
 * func bench: the whole circuit does its job. The logic (d_cosim) trims with the inputs shorted,
-* then the stage amplifies a +-25 mV staircase (-25, -12.5, 0, +12.5, +25 mV, one clock period each,
-* read at the end of each phase 2).
-* Figures: gain_vv (least-squares slope of outp - outn against inp - inn, the sign included),
-* vos_uv (the staircase's input-referred offset after trim: intercept / slope), code, done.
+* then the stage amplifies a +-25 mV staircase (-25, -12.5, 0, +12.5, +25 mV, one clock period each),
+* read from the next stage's samplers (stage.inc) as they hold, 0.5 us after each phase 2 ends.
+* Figures: gain_vv (least-squares slope of hp - hn against inp - inn, the sign included),
+* vos_uv (the staircase's input-referred offset after trim: intercept / slope), code, done;
+* kick_mv (review R14): the largest magnitude of the held sample minus the settled output 100 ns
+*   before phase 2d falls, at two trim periods (the comparator strobes) and one staircase period;
+* decisions (R17): the comparator's strobe pulses while cal = 1 (six expected), with cal_rise_us
+*   and cal_fall_us; strobe_after_done: strobe pulses from 1 us after done to the end (0 expected).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
 .param vd=0.025
@@ -16,7 +20,7 @@ Vip ipsrc 0 PWL(0 {vcm} 240.5u {vcm} 240.51u {vcm-vd/2} 260.5u {vcm-vd/2} 260.51
 Vin insrc 0 PWL(0 {vcm} 240.5u {vcm} 240.51u {vcm+vd/2} 260.5u {vcm+vd/2} 260.51u {vcm+vd/4}
 + 280.5u {vcm+vd/4} 280.51u {vcm} 300.5u {vcm} 300.51u {vcm-vd/4} 320.5u {vcm-vd/4} 320.51u {vcm-vd/2})
 Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
-.save v(outp) v(outn) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones)
+.save v(outp) v(outn) v(hp) v(hn) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones) v(xdut.strobe) v(ph2d)
 .control
 set num_threads=1
 echo "simulated: func bench, whole circuit risvma with its logic sar_trim (d_cosim, Icarus), transistors, schematic netlists"
@@ -28,18 +32,20 @@ if $vvp_found = 0
 end
 setcs here = `pwd`
 cd $ROOT/build/rtl
-tran 20n 340u
+tran 20n 341u
 cd $here
 let vo = v(outp) - v(outn)
+let vs = v(hp) - v(hn)
 let vh = 0.5*vddc
 let codev = 32*(v(b5) gt vh) + 16*(v(b4) gt vh) + 8*(v(b3) gt vh) + 4*(v(b2) gt vh) + 2*(v(b1) gt vh) + (v(b0) gt vh)
-meas tran y1 find vo at=259.9u
-meas tran y2 find vo at=279.9u
-meas tran y3 find vo at=299.9u
-meas tran y4 find vo at=319.9u
-meas tran y5 find vo at=339.9u
-meas tran code_end find codev at=339.9u
-meas tran done_v find v(dones) at=339.9u
+* the held samples, 0.5 us into each phase 1 of the staircase
+meas tran y1 find vs at=260.5u
+meas tran y2 find vs at=280.5u
+meas tran y3 find vs at=300.5u
+meas tran y4 find vs at=320.5u
+meas tran y5 find vs at=340.5u
+meas tran code_end find codev at=340.5u
+meas tran done_v find v(dones) at=340.5u
 * inputs -1, -1/2, 0, +1/2, +1 times vd: slope = sum(x y) / sum(x^2), x in volts
 let sxy = vdc*(y5 - y1) + 0.5*vdc*(y4 - y2)
 let sxx = 2.5*vdc*vdc
@@ -48,6 +54,40 @@ let ymean = (y1 + y2 + y3 + y4 + y5)/5
 let vos_uv = ymean/gain_vv*1e6
 let code = code_end
 let done = done_v gt vh
-print gain_vv vos_uv code done
+* R14: held sample against the settled output 100 ns before phase 2d falls; periods ending at
+* 120 us (first trial) and 220 us (last trial), where the comparator strobes while cal = 1,
+* and 260 us (staircase, cal = 0)
+meas tran tf1 when v(ph2d)=$&vh fall=1 from=119.9u to=121u
+meas tran tf2 when v(ph2d)=$&vh fall=1 from=219.9u to=221u
+meas tran tf3 when v(ph2d)=$&vh fall=1 from=259.9u to=261u
+let tb1 = tf1 - 100n
+let tb2 = tf2 - 100n
+let tb3 = tf3 - 100n
+meas tran vb1 find vo at=$&tb1
+meas tran vb2 find vo at=$&tb2
+meas tran vb3 find vo at=$&tb3
+meas tran vh1 find vs at=120.5u
+meas tran vh2 find vs at=220.5u
+let k1 = (vh1 - vb1)*1000
+let k2 = (vh2 - vb2)*1000
+let k3 = (y1 - vb3)*1000
+let k12 = 0.5*(abs(k1) + abs(k2) + abs(abs(k1) - abs(k2)))
+let kick_mv = 0.5*(k12 + abs(k3) + abs(k12 - abs(k3)))
+* R17: cal's edges, the strobe pulses while cal = 1 and after done (pulse count = the strobe's
+* integral over one pulse's, the first pulse of the search measured on its own)
+meas tran tcr when v(cal)=$&vh rise=1
+meas tran tcf when v(cal)=$&vh fall=1
+meas tran tdn when v(dones)=$&vh rise=1
+meas tran ts_r when v(xdut.strobe)=$&vh rise=1 from=$&tcr
+meas tran ts_f when v(xdut.strobe)=$&vh fall=1 from=$&ts_r
+let pulse = vddc*(ts_f - ts_r)
+meas tran s_cal integ v(xdut.strobe) from=$&tcr to=$&tcf
+let tda = tdn + 1u
+meas tran s_after integ v(xdut.strobe) from=$&tda to=340u
+let decisions = floor(s_cal/pulse + 0.5)
+let strobe_after_done = floor(s_after/pulse + 0.5)
+let cal_rise_us = tcr*1e6
+let cal_fall_us = tcf*1e6
+print gain_vv vos_uv code done kick_mv k1 k2 k3 decisions strobe_after_done cal_rise_us cal_fall_us
 .endc
 .end

@@ -20,7 +20,10 @@ Vb1 b1s 0 0
 Vb0 b0s 0 0
 Vcal cals 0 0
 
-.save v(outp) v(outn) i(Vdd) i(Vcm)
+.save v(hp) v(hn) i(Vdd) i(Vcm)
+* gear integration: the supply current rang +-17 uA at each 20 ns clock edge under the default
+* trapezoidal rule (review, minor list); the average moves by about 0.005 uA
+.option method=gear
 .control
 set num_threads=1
 echo "simulated: idd bench, whole stage risvma (transistors, schematic netlists), code 32, cal low, input 0"

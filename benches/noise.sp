@@ -28,22 +28,29 @@ set num_threads=1
 echo "simulated: noise bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, transistors, schematic netlists) and the clocked stage risvma"
 tran 20n 60u
 meas tran tk_m find v(tkel) at=1u
+* every result below is read from its plot by the name kept right after the analysis that made it
+* ($curplot), never by an ngspice plot number, which depends on the order of analyses
+set p_tran = $curplot
 .endc
 .include phase2_op.inc
 .control
 save all
 ac dec 1 10 1k
+set p_ac = $curplot
 let gcl_v = abs(v(f_outp) - v(f_outn))/2
 let cs_f = abs(imag(i(Vfi)))/(2*pi*frequency)
 let gcl = real(gcl_v[0])
 let cs_pf = real(cs_f[2])*1e12
 print gcl cs_pf
+* after each noise analysis the current plot is its integrated-noise plot (onoise_total)
 noise v(f_outp,f_outn) Vfi dec 20 0.5 150
-let vn_ct = onoise_total/ac1.gcl
+set p_ct32 = $curplot
+let vn_ct = onoise_total/{$p_ac}.gcl
 noise v(f_outp,f_outn) Vfi dec 10 0.5 100Meg
-let vn_wb = onoise_total/ac1.gcl
+set p_wb = $curplot
+let vn_wb = onoise_total/{$p_ac}.gcl
 let vn_fold = vn_wb*sqrt(149.5/25000)
-let vn_ktc = sqrt(4*1.380649e-23*tran1.tk_m/(ac1.cs_pf*1e-12)*149.5/25000)
+let vn_ktc = sqrt(4*1.380649e-23*{$p_tran}.tk_m/({$p_ac}.cs_pf*1e-12)*149.5/25000)
 alterparam fb4 = $&vddc
 alterparam fb3 = $&vddc
 alterparam fb2 = $&vddc
@@ -52,7 +59,8 @@ alterparam fb0 = $&vddc
 reset
 save all
 noise v(f_outp,f_outn) Vfi dec 20 0.5 150
-let vn_c63 = onoise_total/ac1.gcl
+set p_ct63 = $curplot
+let vn_c63 = onoise_total/{$p_ac}.gcl
 alterparam fb5 = 0
 alterparam fb4 = 0
 alterparam fb3 = 0
@@ -62,18 +70,32 @@ alterparam fb0 = 0
 reset
 save all
 noise v(f_outp,f_outn) Vfi dec 20 0.5 150
-let vn_c0 = onoise_total/ac1.gcl
-let ct32 = noise2.vn_ct
-let ct63 = noise6.vn_c63
+set p_ct0 = $curplot
+let vn_c0 = onoise_total/{$p_ac}.gcl
+echo "noise plots: code 32 $p_ct32, wideband $p_wb, code 63 $p_ct63, code 0 $p_ct0"
+* an analysis that made no plot would leave the last one current: each name must be new
+strcmp s1 $p_ct32 $p_ac
+strcmp s2 $p_wb $p_ct32
+strcmp s3 $p_ct63 $p_wb
+strcmp s4 $p_ct0 $p_ct63
+if $s1 eq 0 or $s2 eq 0 or $s3 eq 0 or $s4 eq 0
+  echo "ERROR: a noise analysis made no plot of its own"
+  quit 1
+end
+let ct32 = {$p_ct32}.vn_ct
+let ct63 = {$p_ct63}.vn_c63
+let ct0 = {$p_ct0}.vn_c0
+let fold = {$p_wb}.vn_fold
+let ktc = {$p_wb}.vn_ktc
 let m1 = 0.5*(ct32 + ct63 + abs(ct32 - ct63))
-let ctw = 0.5*(m1 + vn_c0 + abs(m1 - vn_c0))
-let vn_code32_uvrms = sqrt(ct32^2 + noise4.vn_fold^2 + noise4.vn_ktc^2)*1e6
-let vn_code63_uvrms = sqrt(ct63^2 + noise4.vn_fold^2 + noise4.vn_ktc^2)*1e6
-let vn_code0_uvrms = sqrt(vn_c0^2 + noise4.vn_fold^2 + noise4.vn_ktc^2)*1e6
+let ctw = 0.5*(m1 + ct0 + abs(m1 - ct0))
+let vn_code32_uvrms = sqrt(ct32^2 + fold^2 + ktc^2)*1e6
+let vn_code63_uvrms = sqrt(ct63^2 + fold^2 + ktc^2)*1e6
+let vn_code0_uvrms = sqrt(ct0^2 + fold^2 + ktc^2)*1e6
 let vn_ct_uvrms = ctw*1e6
-let vn_fold_uvrms = noise4.vn_fold*1e6
-let vn_ktc_uvrms = noise4.vn_ktc*1e6
-let vn_uvrms = sqrt(ctw^2 + noise4.vn_fold^2 + noise4.vn_ktc^2)*1e6
+let vn_fold_uvrms = fold*1e6
+let vn_ktc_uvrms = ktc*1e6
+let vn_uvrms = sqrt(ctw^2 + fold^2 + ktc^2)*1e6
 print vn_code32_uvrms vn_code63_uvrms vn_code0_uvrms vn_ct_uvrms vn_fold_uvrms vn_ktc_uvrms vn_uvrms
 .endc
 .end

@@ -4,12 +4,12 @@
 * inputs to vdd, (gnd) both inputs to 0 V, (pos) +0.4 V differential about vcm, (neg) -0.4 V
 * differential. Case i occupies 60 + 160*i us to 60 + 160*(i+1) us; its overload runs from 1 us to
 * 101 us into that slot, 1 us into a phase 1. Clocked at 50 kHz throughout, code 32, cal low.
-* Each output is judged alone at the three phase-2 ends after the overload (100 ns before clk
-* rises; 18.9, 38.9 and 58.9 us after the overload ends), against its value at the last one:
+* Each output is judged alone, as the next stage's sampler holds it (hp, hn, 0.4 us after each
+* phase 2 ends; 19.4, 39.4 and 59.4 us after the overload ends), against its value at the last one:
 * t_recover_<case>_us is the time from the overload's end to the first phase-2 end from which on
 * both outputs stay within 1 mV of those final values. t_recover_us is the worst case.
 * A stuck stage would look settled, so each case's final values must also match the reference
-* (the third ordinary period's phase-2 end) within 2 mV on each output, or no figure is printed;
+* (the third ordinary period's held sample) within 2 mV on each output, or no figure is printed;
 * ref_err_mv is the largest such difference.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
@@ -35,28 +35,28 @@ Vb1 b1s 0 0
 Vb0 b0s 0 0
 Vcal cals 0 0
 
-.save v(outp) v(outn)
+.save v(hp) v(hn)
 .control
 set num_threads=1
 echo "simulated: overload bench, whole stage risvma (transistors, schematic netlists), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential for 100 us each, then +10 mV, code 32"
-tran 20n 700u
-* the reference: the third ordinary period's phase-2 end
-meas tran vpref find v(outp) at=59.9u
-meas tran vnref find v(outn) at=59.9u
+tran 20n 701u
+* the reference: the third ordinary period's held sample
+meas tran vpref find v(hp) at=60.4u
+meas tran vnref find v(hn) at=60.4u
 let referr = 0
 let worst = 0
 let c = 0
 while c lt 4
-  let tf = 60u + c*160u + 160u - 100n
-  meas tran vpf find v(outp) at=$&tf
-  meas tran vnf find v(outn) at=$&tf
+  let tf = 60u + c*160u + 160u + 0.4u
+  meas tran vpf find v(hp) at=$&tf
+  meas tran vnf find v(hn) at=$&tf
   let badp = 0
   let badn = 0
   let k = 1
   while k le 3
-    let tk = 60u + c*160u + 100u + k*20u - 100n
-    meas tran vpk find v(outp) at=$&tk
-    meas tran vnk find v(outn) at=$&tk
+    let tk = 60u + c*160u + 100u + k*20u + 0.4u
+    meas tran vpk find v(hp) at=$&tk
+    meas tran vnk find v(hn) at=$&tk
     if abs(vpk - vpf) gt 1e-3
       let badp = k
     end
@@ -66,7 +66,7 @@ while c lt 4
     let k = k + 1
   end
   let bad = 0.5*(badp + badn + abs(badp - badn))
-  let trec = ((bad + 1)*20u - 1.1u)*1e6
+  let trec = ((bad + 1)*20u - 0.6u)*1e6
   let worst = 0.5*(worst + trec + abs(worst - trec))
   let ep = abs(vpf - vpref)
   let en = abs(vnf - vnref)

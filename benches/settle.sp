@@ -4,7 +4,8 @@
 * phase 2, the length of an ordinary phase 2) the input steps to +25 mV through the 10 kOhm
 * sources with 5 ns edges, and the output swings to about +0.5 V. The hold lasts 20 us after the
 * step. Code 32, cal low.
-* Figures: t_settle_us, from the step until vo = outp - outn stays within 1 mV of its final value
+* The next stage's sampler (stage.inc) tracks through the held phase 2d: vo is its sample hp - hn.
+* Figures: t_settle_us, from the step until vo = hp - hn stays within 1 mV of its final value
 * (its value at the end of the hold); start_level_v, vo just before the step; step_v, the step's
 * size; drift_mv, how far the held output moves over the last 2 us of the hold (leakage, R12).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -29,12 +30,12 @@ Vb1 b1s 0 0
 Vb0 b0s 0 0
 Vcal cals 0 0
 
-.save v(outp) v(outn)
+.save v(hp) v(hn)
 .control
 set num_threads=1
 echo "simulated: settle bench, whole stage risvma (transistors, schematic netlists), code 32, phase 2 held, input stepped -25 mV to +25 mV"
 tran 20n $&tendc
-let vo = v(outp) - v(outn)
+let vo = v(hp) - v(hn)
 let t0 = tstepc - 1n
 let t1 = tendc - 2u
 let t2 = tendc - 1n

@@ -23,7 +23,14 @@ Xi0a b0s b0x vdd 0 inv
 Xi0b b0x b0 vdd 0 inv
 Xica cals calx vdd 0 inv
 Xicb calx cal vdd 0 inv
-Xdut vdd 0 inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk risvma
-* the next stage's samplers: 1 pF kit MIM on each output
-XCLp outp vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
-XCLn outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
+Xdut vdd 0 inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk ph2d ph2db risvma
+* the next stage's samplers (review R14): a kit transmission gate and a 1 pF kit MIM on each output,
+* tracking in phase 2d and holding from phase 2d's fall; benches read the held samples hp and hn,
+* as the next stage does. 1 pF tracks through even a minimum switch (tens of kOhm, tau well under
+* 1 us of the 10 us phase), and a minimum switch keeps the pedestal it leaves on the sample small.
+XSNp outp ph2d hp 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPp outp ph2db hp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNn outn ph2d hn 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPn outn ph2db hn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLp hp vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
+XCLn hn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1

@@ -3,14 +3,17 @@
 * (vcm and the bias current by PWL, set in .control since stage.inc holds them as DC sources).
 * The clock runs at 50 kHz from t = 0 (phase 1 first). Input +10 mV differential about vcm,
 * code 32, cal low. Seven periods: phase 2 ends at 20, 40, ... 140 us.
-* Each output is judged alone: its value at every phase-2 end (100 ns before clk rises) against
-* its value at the last one. t_valid_outp_us and t_valid_outn_us: the first phase-2 end from which
+* Each output is judged alone, as the next stage's sampler holds it (hp, hn, read 0.5 us after each
+* phase 2 ends): its value at every period against its value at the last one. t_valid_outp_us and t_valid_outn_us: the first phase-2 end from which
 * on every later one is within 1 mV of that final value, less the ramp's end (10 us);
-* t_valid_us is the later of the two. With seven periods the window reaches 129.9 us.
+* t_valid_us is the later of the two. With seven periods the window reaches 130.5 us.
+* final_err_pct (review R16): the last held hp - hn against 20 times the applied input, in % of
+* 20 vin, as a magnitude; a stage stuck or latched at a wrong level fails it.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
 .param vd=0.010 tramp=10u
 .csparam vcmc={vcm}
+.csparam vdc={vd}
 .csparam trampc={tramp}
 
 .include stage.inc
@@ -29,28 +32,28 @@ Vb1 b1s 0 0
 Vb0 b0s 0 0
 Vcal cals 0 0
 
-.save v(outp) v(outn) v(vcmsrc) v(ibias) i(Vdd)
+.save v(hp) v(hn) v(vcmsrc) v(ibias) i(Vdd)
 .control
 set num_threads=1
 echo "simulated: startup bench, whole stage risvma (transistors, schematic netlists), supply ramp 0 to vdd in 10 us, clock running, +10 mV, code 32"
 * vcm and the bias current ramp with the supply
 alter @vcm[pwl] = [ 0 0 $&trampc $&vcmc ]
 alter @ib[pwl] = [ 0 0 $&trampc 1u ]
-tran 20n 140u
+tran 20n 141u
 * the ramps must have taken effect: vcm at half the ramp is half its value
 let th = trampc/2
 meas tran vcm_half find v(vcmsrc) at=$&th
 let np = 7
-let tlastpe = np*20u - 100n
-meas tran vpf find v(outp) at=$&tlastpe
-meas tran vnf find v(outn) at=$&tlastpe
+let tlastpe = np*20u + 0.5u
+meas tran vpf find v(hp) at=$&tlastpe
+meas tran vnf find v(hn) at=$&tlastpe
 let badp = 0
 let badn = 0
 let k = 1
 while k le np
-  let tk = k*20u - 100n
-  meas tran vpk find v(outp) at=$&tk
-  meas tran vnk find v(outn) at=$&tk
+  let tk = k*20u + 0.5u
+  meas tran vpk find v(hp) at=$&tk
+  meas tran vnk find v(hn) at=$&tk
   if abs(vpk - vpf) gt 1e-3
     let badp = k
   end
@@ -62,13 +65,14 @@ end
 if abs(vcm_half - vcmc/2) gt 0.02
   echo "error: the vcm ramp did not take effect (vcm at half the ramp: $&vcm_half V)"
 else
-  let t_valid_outp_us = ((badp + 1)*20u - 100n - trampc)*1e6
-  let t_valid_outn_us = ((badn + 1)*20u - 100n - trampc)*1e6
+  let t_valid_outp_us = ((badp + 1)*20u + 0.5u - trampc)*1e6
+  let t_valid_outn_us = ((badn + 1)*20u + 0.5u - trampc)*1e6
   let t_valid_us = 0.5*(t_valid_outp_us + t_valid_outn_us + abs(t_valid_outp_us - t_valid_outn_us))
   let outp_final_v = vpf
   let outn_final_v = vnf
   let vo_final_v = vpf - vnf
-  print t_valid_us t_valid_outp_us t_valid_outn_us outp_final_v outn_final_v vo_final_v
+  let final_err_pct = abs(vo_final_v/(20*vdc) - 1)*100
+  print t_valid_us t_valid_outp_us t_valid_outn_us outp_final_v outn_final_v vo_final_v final_err_pct
 end
 .endc
 .end

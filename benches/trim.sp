@@ -1,5 +1,6 @@
 * trim bench: the whole circuit with its logic, inputs shorted by cal (review R1, R3, R10).
 * The logic (d_cosim) searches the code; the comparator reads the stage at the end of each phase 2.
+* Read from the next stage's samplers (stage.inc), hp - hn held 0.4 us after each phase 2 ends (R14).
 * Figures (input-referred through the gain measured here, after the search):
 *   vos_before_uv  the offset at code 32 with cal low, read before the search (DAC at mid-scale)
 *   vos_after_uv   |offset| after the search, cal low, code held
@@ -19,7 +20,7 @@ Vdd vdd 0 {vdd}
 Vip ipsrc 0 PWL(0 {vcm} 240.5u {vcm} 240.51u {vcm+vd/2} 260.5u {vcm+vd/2} 260.51u {vcm-vd/2})
 Vin insrc 0 PWL(0 {vcm} 240.5u {vcm} 240.51u {vcm-vd/2} 260.5u {vcm-vd/2} 260.51u {vcm+vd/2})
 Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
-.save v(outp) v(outn) v(cmp) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones)
+.save v(hp) v(hn) v(cmp) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones)
 .control
 set num_threads=1
 echo "simulated: trim bench, whole circuit risvma with its logic sar_trim (d_cosim, Icarus), transistors, schematic netlists"
@@ -31,18 +32,18 @@ if $vvp_found = 0
 end
 setcs here = `pwd`
 cd $ROOT/build/rtl
-tran 20n 280u
+tran 20n 281u
 cd $here
-let vo = v(outp) - v(outn)
+let vo = v(hp) - v(hn)
 let vh = 0.5*vddc
 let codev = 32*(v(b5) gt vh) + 16*(v(b4) gt vh) + 8*(v(b3) gt vh) + 4*(v(b2) gt vh) + 2*(v(b1) gt vh) + (v(b0) gt vh)
-meas tran vo_before find vo at=99.9u
-meas tran vo_t1 find vo at=119.9u
-meas tran vo_t2 find vo at=139.9u
+meas tran vo_before find vo at=100.4u
+meas tran vo_t1 find vo at=120.4u
+meas tran vo_t2 find vo at=140.4u
 meas tran code_t2 find codev at=139.9u
-meas tran vo_after find vo at=239.9u
-meas tran vo_plus find vo at=259.9u
-meas tran vo_minus find vo at=279.9u
+meas tran vo_after find vo at=240.4u
+meas tran vo_plus find vo at=260.4u
+meas tran vo_minus find vo at=280.4u
 meas tran code_end find codev at=279.9u
 meas tran done_v find v(dones) at=279.9u
 let gain = (vo_plus - vo_minus)/(2*vdc)

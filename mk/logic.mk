@@ -55,5 +55,5 @@ synth-logic: $(LOGIC_SRC)
 # The logic in ngspice through d_cosim with kit inverters; runs in its own folder from ROOT.
 dcosim-demo: $(LOGIC_DIR)/sar_trim_v1.vvp
 	@mkdir -p $(LOGIC_DIR)/dcosim_demo
-	cd $(LOGIC_DIR)/dcosim_demo && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/benches/dcosim_demo.sp \
+	cd $(LOGIC_DIR)/dcosim_demo && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/tests/dcosim_demo.sp \
 	  > dcosim_demo.log 2>&1; rc=$$?; grep -E '^([a-z_]+ = |error)' dcosim_demo.log; exit $$rc

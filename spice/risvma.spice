@@ -6,10 +6,11 @@
 * inputs shorted for the trim search). No switch sits across Cf (R12). inp's Cs feeds the VMA's
 * (+) input sp, whose Cf returns to outn (R13).
 * The leaf cells are xschem schematics (xschem/, netlisted into build/xschem/); this file holds
-* only their placement. The next stage's sampler (1 pF) is the benches' load, not part of the IP.
-.subckt risvma vdd vss inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk
+* only their placement. The next stage's sampler (a switch and 1 pF) is the benches' load, not part
+* of the IP; ph2d and ph2db are brought out to open it as phase 2d falls (review R14).
+.subckt risvma vdd vss inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk ph2d ph2db
 * clocks: non-overlapping phases, delayed phases for bottom-plate sampling, strobe and lclk
-Xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe lclk vdd vss clkgen
+Xclk clk cal ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe lclk vdd vss clkgen
 * input select: the signal while cal = 0, vcm while cal = 1 (inputs shorted)
 Xcalb cal calb vdd vss inv
 Xselp inp xp calb cal vdd vss tgate
@@ -33,6 +34,6 @@ Xvma sp sn outp outn vcmfb itn itp vcn vcp trimp trimn vdd vss vma
 Xcmfb outp outn vcmfb vcm vbn ph1 ph1b vdd vss cmfb
 Xbias ibias itn itp vcn vcp vbn idac vdd vss bias
 Xdac b5 b4 b3 b2 b1 b0 cal idac trimp trimn vdd vss trimdac
-* comparator reading the output at the end of phase 2
+* comparator reading the output in the gap after phase 2d, while cal = 1 (strobe from clkgen)
 Xcmp outp outn strobe cmp cmpb vdd vss comparator
 .ends risvma

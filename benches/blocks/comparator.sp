@@ -1,138 +1,171 @@
-* comparator bench: decisions and resolve time at 0.2 mV, full-scale decisions, average
-* supply current at a 50 kHz strobe, input capacitance, sigma(Vos) estimated from the kit's
-* matching constant. The corner is the three lines below the title (.lib corner, supply,
-* temperature); tt 1.8 V 27 C as committed.
+* comparator bench: decision time at small and full-scale inputs with the load that the stage puts
+* on it, its supply current at the 50 kHz strobe, kickback and input capacitance.
+* Six strobes 2 us apart (rising at 1, 3, 5, 7, 9, 11 us, 1 ns edges, high 300 ns), each deciding
+* an input set 1.1 us before it, each the other sign from the last, so that q flips every time:
+*   +0.2 mV, -0.2 mV, +1 mV, -1 mV, +0.6 V, -0.6 V (differential)
+* 0.2 mV at the comparator is 10 uV at the stage's input (1 + (Cs + Cp)/Cf = 21); 1 mV is the level
+* that the search leaves at the comparator near its end (a quarter LSB of about 0.2 mV at the input,
+* times 21); 0.6 V exceeds the 0.5 V differential full scale.
+* Figures:
+*   decide_ns         strobe's rise to q's change at 50%, the worse sign, at 0.2 mV
+*   decide_1mv_ns     the same at 1 mV; decide_fs_ns at 0.6 V
+*   decision_failures wrong or missing decisions (q read 0.9 us after each strobe's rise), 0 expected
+*   idd_avg_na        supply current at a 50 kHz strobe: the mean charge of five strobe cycles, less
+*                     the idle current over them, times 50 kHz, plus the idle current
+*   idd_static_na     idle current (precharged), just before the first strobe
+*   qkick_cm_fc, qkick_diff_fc   charge drawn from the inputs over the first 100 ns of the 0.2 mV
+*                     strobe (common mode, per pin; differential)
+*   cin_pre_ff, cin_eval_ff   small-signal input capacitance at 1 MHz of one input pin, in
+*                     precharge (clk low, inputs at vcm) and evaluated (clk high, latched, +-50 mV)
+*   cin_ff            the load on each stage output while it amplifies (phase 2: the comparator is
+*                     precharged), cin_pre_ff; evaluated, the pair's channels add their whole gate,
+*                     but only in the gap, when the next stage's sampler already holds
+* The inputs: each as the stage's output holds it in the gap after phase 2d (the next stage's sampler
+* open): 0.4 pF (Cf into the summing node, 0.3 pF, and the cmfb's 0.1 pF sense cap) with the loop's
+* restoring 1/(beta Gm) = 380 kOhm (beta = 0.044, Gm = 60 uS, architecture.md) to the level.
+* The outputs: q drives the logic's input (the stage's inverter) and 20 fF of wire; qb is unused
+* in the top (20 fF of wire). Every decision figure starts failed.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup = 1.8
-.temp 27
-.include build/xschem/comparator.spice
+.csparam vsup = {vdd}
+.csparam vcmv = {vcm}
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
 
-.param vcm = {vsup/2}
-Vdd vdd 0 {vsup}
-Vss vss 0 0
+* strobe: 1 ns edges (the clock generator's strobe driver), 20 fF of wire
+Vclk clk 0 PWL(0 0 1u 0 1.001u {vdd} 1.3u {vdd} 1.301u 0
++ 3u 0 3.001u {vdd} 3.3u {vdd} 3.301u 0
++ 5u 0 5.001u {vdd} 5.3u {vdd} 5.301u 0
++ 7u 0 7.001u {vdd} 7.3u {vdd} 7.301u 0
++ 9u 0 9.001u {vdd} 9.3u {vdd} 9.301u 0
++ 11u 0 11.001u {vdd} 11.3u {vdd} 11.301u 0)
+Cwc clk 0 20f
 
-* Strobe through 100 Ohm with 5 ns edges: rises at 10, 30, 50, 70 us (50 kHz), high 300 ns.
-Vclk clks 0 PWL(0 0 10u 0 10.005u {vsup} 10.3u {vsup} 10.305u 0
-+ 30u 0 30.005u {vsup} 30.3u {vsup} 30.305u 0
-+ 50u 0 50.005u {vsup} 50.3u {vsup} 50.305u 0
-+ 70u 0 70.005u {vsup} 70.3u {vsup} 70.305u 0)
-Rclk clks clk 100
-
-* Inputs: the stage outputs, here sources through 10 kOhm with 1 pF at each pin (the
-* next-stage sampler). Differential input: +0.2 mV, -0.2 mV, +0.6 V, -0.6 V, changed
-* at 20, 40, 60 us, each settled long before its strobe.
-Vdp vdp 0 PWL(0 0.1m 20u 0.1m 20.01u -0.1m 40u -0.1m 40.01u 0.3 60u 0.3 60.01u -0.3)
-Einp ips 0 vol='vcm + v(vdp)'
-Einn ins 0 vol='vcm - v(vdp)'
-Rinp ips inpx 10k
-Rinn ins innx 10k
-Cinp inpx 0 1p
-Cinn innx 0 1p
+* differential input, changed 0.8 us after each strobe's rise (10 ns ramps)
+Vdp vdp 0 PWL(0 0.2m 1.8u 0.2m 1.81u -0.2m 3.8u -0.2m 3.81u 1m 5.8u 1m 5.81u -1m
++ 7.8u -1m 7.81u 0.6 9.8u 0.6 9.81u -0.6)
+Einp ips 0 vol='vcm + v(vdp)/2'
+Einn ins 0 vol='vcm - v(vdp)/2'
+Rinp ips inpx 380k
+Rinn ins innx 380k
+Cinp inpx 0 0.4p
+Cinn innx 0 0.4p
 Vmp inpx inp 0
 Vmn innx inn 0
-X1 inp inn clk q qb vdd vss comparator
-Cq q 0 5f
-Cqb qb 0 5f
+X1 inp inn clk q qb vdd 0 comparator
+Xl q ql vdda 0 inv
+Cwq q 0 20f
+Cwqb qb 0 20f
 
-* Input capacitance, small signal: DUT 2 in precharge (clk low, inputs at vcm),
-* DUT 3 evaluated and latched (clk high, inputs vcm +- 50 mV).
+* input capacitance, small signal: DUT 2 in precharge (clk low, inputs at vcm), DUT 3 evaluated and
+* latched (clk high, inputs vcm +- 50 mV); their supply is Vdda
 Vi2 i2 0 {vcm} ac 1
-X2 i2 i2n vss q2 qb2 vdd vss comparator
 Vi2n i2n 0 {vcm}
+X2 i2 i2n 0 q2 qb2 vdda 0 comparator
 Vi3 i3 0 {vcm+0.05} ac 1
-X3 i3 i3n vdd q3 qb3 vdd vss comparator
 Vi3n i3n 0 {vcm-0.05}
+X3 i3 i3n vdda q3 qb3 vdda 0 comparator
 
-.ic v(q)=0 v(qb)={vsup} v(q2)=0 v(qb2)={vsup} v(q3)=0 v(qb3)={vsup}
-* a 0.2 mV input gives millivolts on dp/dn at first: the default reltol (1e-3 of ~2 V)
-* would swamp it, so tolerances are tightened
+.ic v(q)=0 v(qb)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
+* 0.2 mV gives millivolts on the pair's drains at first: the default reltol (1e-3 of about 2 V)
+* would swamp it, so the tolerances are tightened
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 * reads back the simulated temperature (no current flows in it)
 Vtemp tsense 0 0
 Rtemp tsense 0 1k
-.csparam vsup = {vsup}
 .save v(clk) v(q) v(qb) v(inp) v(inn) i(Vdd) i(Vmp) i(Vmn) i(Vi2) i(Vi3)
 .control
 set num_threads=1
 let vs = vsup
 let vh = vs/2
-echo "assumed: Avt(pair) = 3.356 mV*um * sqrt(2) = 4.75 mV*um, nfet_01v8, input pair W = 16 um, L = 2 um"
-let vos_sigma_mv = 3.356*sqrt(2)/sqrt(16*2)
-echo "note: vos_sigma_mv is an estimate from the matching constant (input pair only), not a Monte Carlo"
-echo "vos_sigma_mv = $&vos_sigma_mv"
-tran 2n 80u
+tran 1n 13u
 let tc = @rtemp[temp]
-echo "bench comparator: cell comparator, models tt (the .lib line), vsup = $&vs V, temp = $&tc C"
-* the DUT 2 and 3 supplies are part of Vdd: only X1 switches, DUT 2/3 draw leakage only
-* each measure starts at -1 (a failed measure keeps that value) and looks only inside its strobe
-let t_s1 = -1
-let t_q1 = -1
-let t_s2 = -1
-let t_q2 = -1
-meas tran t_s1 when v(clk)=$&vh rise=1
-meas tran t_q1 when v(q)=$&vh rise=1 from=10u to=10.3u
-meas tran t_s2 when v(clk)=$&vh rise=2
-meas tran t_q2 when v(q)=$&vh fall=1 from=30u to=30.3u
-meas tran q_a find v(q) at=20u
-meas tran q_b find v(q) at=40u
-meas tran q_c find v(q) at=60u
-meas tran q_d find v(q) at=80u
-meas tran idd_avg avg i(Vdd) from=10u to=70u
-meas tran idd_pre find i(Vdd) at=9.9u
+echo "simulated: comparator bench, cell comparator with an inv load (transistors), vdd = $&vs V, temp = $&tc C"
+* decision k: strobe rises at ts[k] (50%), q must move the way the input says within 300 ns
+let ts = vector(6)
+let td = vector(6)
+let ok = vector(6)
 let fails = 0
-let resolve_ns = 1e9
-if t_q1 > 0 and t_s1 > 0
-  if t_q2 > 0 and t_s2 > 0
-    let r1 = (t_q1 - t_s1)/1n
-    let r2 = (t_q2 - t_s2)/1n
-    let resolve_ns = r1
-    if r2 > r1
-      let resolve_ns = r2
-    end
-    echo "resolve_up_ns = $&r1"
-    echo "resolve_down_ns = $&r2"
+let k = 0
+while k lt 6
+  let tk = 1u + 2u*k
+  let t0 = tk - 0.1u
+  let t1 = tk + 0.3u
+  let tr = tk + 0.9u
+  let t_s = -1
+  let t_q = -1
+  let q_end = -1
+  meas tran t_s when v(clk)=$&vh rise=1 from=$&t0 to=$&t1
+  if k - 2*floor(k/2) eq 0
+    meas tran t_q when v(q)=$&vh rise=1 from=$&t0 to=$&t1
   else
-    let fails = fails + 1
+    meas tran t_q when v(q)=$&vh fall=1 from=$&t0 to=$&t1
   end
-else
-  let fails = fails + 1
-end
-* sign: q = 1 when inp > inn, after each of the four strobes
-if q_a < 0.9*vs
-  let fails = fails + 1
-end
-if q_b > 0.1*vs
-  let fails = fails + 1
-end
-if q_c < 0.9*vs
-  let fails = fails + 1
-end
-if q_d > 0.1*vs
-  let fails = fails + 1
+  meas tran q_end find v(q) at=$&tr
+  let ts[k] = t_s
+  let td[k] = (t_q - t_s)/1n
+  let good = (t_s gt 0) * (t_q gt 0)
+  if k - 2*floor(k/2) eq 0
+    let good = good * (q_end gt 0.9*vs)
+  else
+    let good = good * (q_end gt -0.5) * (q_end lt 0.1*vs)
+  end
+  let ok[k] = good
+  let fails = fails + 1 - good
+  let k = k + 1
 end
 echo "decision_failures = $&fails"
-echo "resolve_ns = $&resolve_ns"
-* supply current: three whole 20 us periods, each with one strobe that flips q; the
-* static share of all three DUTs is included (an upper bound for one comparator).
-let idd_avg_na = -idd_avg/1n
-let idd_static_na = -idd_pre/1n
+* a wrong or missing decision leaves no decision time: the rows on them then fail as missing
+if fails gt 0
+  echo "ERROR: $&fails decisions wrong or missing; no decision times"
+else
+  let d02 = 0.5*(td[0] + td[1] + abs(td[0] - td[1]))
+  let d1m = 0.5*(td[2] + td[3] + abs(td[2] - td[3]))
+  let dfs = 0.5*(td[4] + td[5] + abs(td[4] - td[5]))
+  let d_up_ns = td[0]
+  let d_down_ns = td[1]
+  echo "decide_up_ns = $&d_up_ns"
+  echo "decide_down_ns = $&d_down_ns"
+  echo "decide_ns = $&d02"
+  echo "decide_1mv_ns = $&d1m"
+  echo "decide_fs_ns = $&dfs"
+end
+* supply: five whole cycles, each from 0.1 us before its strobe (2.9 to 12.9 us)
+let qcyc = 1
+let iidle = 1
+meas tran qcyc integ i(Vdd) from=2.9u to=12.9u
+meas tran iidle find i(Vdd) at=0.9u
+if qcyc gt 0 or iidle gt 0
+  echo "ERROR: supply measures failed"
+  let fails = fails + 1
+end
+let qdyn = (-qcyc - (-iidle)*10u)/5
+let idd_avg_na = (qdyn*50k - iidle)/1n
+let idd_static_na = -iidle/1n
+let qdec_fc = qdyn/1f
+echo "qdec_fc = $&qdec_fc"
 echo "idd_avg_na = $&idd_avg_na"
 echo "idd_static_na = $&idd_static_na"
-* kickback: charge drawn through each input pin over the first 100 ns of strobe 1
+* kickback: charge drawn through each input pin over the first 100 ns of the first strobe
 let qp = 0
 let qn = 0
-meas tran qp integ i(Vmp) from=10u to=10.1u
-meas tran qn integ i(Vmn) from=10u to=10.1u
+meas tran qp integ i(Vmp) from=1u to=1.1u
+meas tran qn integ i(Vmn) from=1u to=1.1u
 let qkick_cm_fc = (qp + qn)/2/1f
 let qkick_diff_fc = (qp - qn)/1f
 echo "qkick_cm_fc = $&qkick_cm_fc"
 echo "qkick_diff_fc = $&qkick_diff_fc"
-* small-signal input capacitance at 1 MHz
+* small-signal input capacitance at 1 MHz (op and ac make new plots: the failure count goes along
+* in a variable)
+set nfail = "$&fails"
 op
 ac lin 1 1meg 1meg
 let cin_pre_ff = abs(imag(i(Vi2)))/(2*pi*1e6)/1f
 let cin_eval_ff = abs(imag(i(Vi3)))/(2*pi*1e6)/1f
 echo "cin_pre_ff = $&cin_pre_ff"
 echo "cin_eval_ff = $&cin_eval_ff"
+echo "cin_ff = $&cin_pre_ff"
+if $nfail gt 0
+  quit 1
+end
 .endc
 .end

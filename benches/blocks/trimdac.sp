@@ -1,21 +1,21 @@
 * trimdac bench: transfer of the 6-bit trim DAC over all 64 codes at cal = 0 and cal = 1.
 * idac is fed by an ideal bench sink of 16 Iu; trimp and trimn are held at 0.45 V (the VMA's
 * current-amplifier inputs sit at 0.3 to 0.6 V) by bench sources whose currents are measured.
-* Prints the unit current, the differential current at codes 0, 32 and 63, the worst DNL and INL
-* (endpoint LSB = 2 Iu), the cal step, the supply current, and the output's sensitivity to the
-* trimp/trimn level (0.3 V against 0.6 V). Run from the project's root after
-* `make build/xschem/trimdac.spice`: ngspice -b benches/blocks/trimdac.sp
-* The corner is the three lines below the title (.lib corner, supply, temperature); tt 1.8 V 27 C
-* as committed; ss is 1.62 V 0 C, ff 1.98 V 70 C.
+* Figures: the unit current iu_na; the differential current at codes 0, 32 and 63; the worst DNL and
+* INL (dnl_max_lsb, inl_max_lsb; endpoint LSB = 2 Iu) and the DNL at the middle carry (31 to 32);
+* the cal step (cal_step_lsb at code 32, -0.5 LSB by design: the rounding cell, review R3, and its
+* least and largest over the codes); the supply current with the reference (idd_na, the largest
+* over the codes); the output's change from a 0.3 V to a 0.6 V trimp/trimn level (out_level_pct).
+* The bench's reference (16 x 8.5 nA) is ideal: benches/blocks/dacref.sp gives the unit that the
+* bias cell sets. Under --samples the DNL and INL carry the units' mismatch.
+* Every operating point is checked by reading its bit levels back; with any check failed the bench
+* prints no figures and exits 1.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup = 1.8
-.temp 27
-.include build/xschem/trimdac.spice
+.csparam vsup = {vdd}
 
 * Iu = 8.5 nA: I_ref = 136 nA; 81 Iu from vdd = 0.69 uA (the DAC's budget is 0.7 uA).
 .param iu = 8.5n
-Vdd vdd 0 {vsup}
-Vss vss 0 0
+Vdd vdd 0 {vdd}
 Iref idac 0 {16*iu}
 
 * bits: ideal bench levels (the cell makes its own complements); code and cal set by alter
@@ -28,16 +28,15 @@ Vb0 b0 0 0
 Vcal cal 0 0
 Vtp trimp 0 0.45
 Vtn trimn 0 0.45
-X1 b5 b4 b3 b2 b1 b0 cal idac trimp trimn vdd vss trimdac
+X1 b5 b4 b3 b2 b1 b0 cal idac trimp trimn vdd 0 trimdac
 
 .option gmin=1e-15
-.csparam vsup = {vsup}
 .csparam iu = {iu}
 .control
 set num_threads=1
 let vs = vsup
 let iub = iu
-echo "bench trimdac: cell trimdac, corner from the .lib line, vsup = $&vs V, bench Iu = $&iub A"
+echo "simulated: trimdac bench, cell trimdac (transistors), 128 operating points, vdd = $&vs V, bench Iu = $&iub A"
 * each operating point is checked by reading back the bit levels it was solved with: a failed
 * op leaves the previous plot in place, whose levels belong to another code
 * every vector that outlives an operating point is made here, before the first op: one made

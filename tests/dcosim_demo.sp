@@ -3,8 +3,18 @@
 * Digital outputs reach the analog side through kit inverters (sky130_fd_sc_hd__inv_1, two in
 * series) so that the edges the analog blocks see are real; every bridge edge is set here.
 *
+* A test of the project (make dcosim-demo, run by tests/run_all.sh), not a bench of the stage.
 * Needs: make rtl (build/rtl/sar_trim_v1.vvp), and ROOT set to the project root; the deck may run
 * in any folder.
+* Checks, each a count in demo_failures (0 expected), and exits 1 when any fails or the logic is
+* missing:
+*   - the search ends at code 41, the largest code below the bench comparator's boundary 41.3
+*   - at the end done = 1 and cal = 0
+*   - cal rises on lclk edge 5 (90 us: four periods after the start) and done on edge 11 (210 us,
+*     six decisions later), each within 2 ns (300 ps of d_cosim delay and two inverters)
+*   - cal falls with done (within 1 ns)
+*   - cal's edge at the analog side is real: 10-90% rise between 10 ps and 1 ns
+* A measure that does not run keeps its start value (-1), which fails its check.
 * Prints: code, code_expected, cal, done, t_cal_us, t_done_us, cal_rise_ps, demo_failures.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
