@@ -10,6 +10,8 @@ BUILD   := build
 include mk/logic.mk
 include mk/flow.mk
 include mk/layout.mk
+include mk/runs.mk
+include mk/records.mk
 
 SCH      := $(patsubst %,xschem/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
@@ -24,6 +26,10 @@ help:
 	@echo "make sim       the whole circuit at typical: trims, then amplifies (signoff sim ... func)"
 	@echo "make flow      the trim logic through the kit's stock OpenROAD flow (sky130hd)"
 	@echo "make test      the project's own tests"
+	@echo "make layout    the drawn core (layout/*.tcl in Magic) into build/layout; layout-png: doc/layout_*.png"
+	@echo "make mismatch  30-sample trim record at ss and ff -> doc/mismatch.md (not in CI)"
+	@echo "make attribution  offset before trim by VMA device group -> doc/attribution.md (not in CI)"
+	@echo "make crossings every bench at the crossings of the ranges -> doc/crossings.md (not in CI)"
 
 tools:
 	@for t in xschem ngspice iverilog vvp yosys signoff $(PY); do \
@@ -44,15 +50,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # the main job: the whole circuit at typical, trimming then amplifying (prints its figures)
-sim: netlists rtl
+sim: netlists rtl layout
 	signoff sim signoff/risvma.toml func --corner tt
 
 test: tools rtl
 	bash tests/run_all.sh
 
-# the sign-off itself, every check and corner (minutes; CI runs it)
-signoff: netlists rtl
-	signoff run signoff/risvma.toml
+# the sign-off itself, every check and corner of every configuration (minutes; CI runs it)
+signoff: netlists rtl layout
+	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
 
 clean:
 	rm -rf $(BUILD)

@@ -43,6 +43,16 @@ check synth make -s synth-logic
 # the logic acting through ngspice's d_cosim with real-edged bridges
 check dcosim env ROOT="$PWD" make -s dcosim-demo
 
+# make layout stops, naming what is missing: a layout script, the kit, the tool (Magic)
+layout_guard() {   # layout_guard EXPECTED_TEXT MAKE_ARGS...
+  local want=$1; shift
+  local out; out=$("$@" 2>&1) && { echo "unexpected success: $*"; return 1; }
+  grep -qF "$want" <<<"$out" || { echo "no message '$want' from: $*"; echo "$out"; return 1; }
+}
+check layout_missing_script layout_guard "missing layout script: layout/nocell.tcl" make -s layout LAYOUT_CELLS=nocell
+check layout_missing_kit layout_guard "missing kit file: /tmp/nokit/sky130A" make -s layout-gaincaps PDK_ROOT=/tmp/nokit
+check layout_missing_tool layout_guard "missing tool: magic" env PATH=/usr/bin:/bin make -s layout-gaincaps
+
 echo "tests failed: ${failed[*]:-none}"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

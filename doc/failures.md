@@ -77,3 +77,57 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     carrying the VMA's current, leave it a few mV away when Cf and the sense caps take their charge.
     Fix: the deck reads that distance (cm1d) from its own clocked transient at the end of phase 1
     and the DC paths subtract it: 0.014 mV at ss.
+16. **The comparator's kickback reached the next stage's sample (review R14).** With the first
+    strobe timing (strobe rising as phase 2 fell, about 45 ns before phase 2d opened the next
+    stage's sampler, in every period), the func bench with the sampler in place read the held
+    sample against the settled output 100 ns before phase 2d fell at kick_mv = 43.4 mV at tt and
+    32.8 mV at ss (`signoff sim signoff/risvma.toml func --corner tt` and `--corner ss`,
+    schematic, the sampler then built from the stage's own tgate cell, whose own pedestal was
+    about 2.4 mV of it); gain_vv read from the held samples 18.11 (tt) and 18.52 (ss). Cause: the
+    strobe rose before the sampler opened and ran in every period. Fix: the strobe rises only
+    after phase 2d has fallen at its pin, delayed by one long-channel stage, and only while
+    cal = 1 (xschem/cells/clkgen.cell); the sampler is a minimum kit transmission gate. kick_mv
+    now 0.07, 0.08, 0.02 mV at tt, ss, ff; no strobe after done.
+17. **Strobe margin after phase 2d about zero at ff** (benches/blocks/clkgen.sp): with ph2d itself
+    as the strobe's set, the strobe rose 0.02 ns after ph2d's 50% point at ff and left 10% of vdd
+    0.5 ns before the sampler was off. Fix: the set is ph2d through the first non-overlap stage
+    and a small inverter: 19.5 ns at ff, 47.7 ns at ss; the comparator's window before phase 1
+    stays 53 ns at ff (17 ns needed at ss, 6 ns at ff for 0.2 mV).
+18. **Offset before trim sigma 2.70 mV at ss (review R18)** (runs/attribution.py, doc/attribution.md,
+    100 samples of the vos_op bench, ss, schematic). Cause, by device group: the PMOS current
+    amplifier (lvt, L = 0.5: A, B, C 40% of the variance, D and cascodes 26%), the NMOS pair 28%
+    and the PMOS pair 19% (shares overlap through correlation). Fix: the PMOS current amplifier's
+    A, B, C, D and composite load in regular-Vt pfet_01v8 at L = 1 (same fingers), both input
+    pairs at W = 40: sigma 1.66 mV, mean -14 uV over 200 samples at ss. Phase margin after the
+    change 87 to 101 deg (loop bench, tt, ss, ff); DC gain 85 dB at ss.
+19. **Trim step spread 0.30 to 0.50 mV over the corners (review R19).** Cause: the DAC's reference
+    was a W = 1.5, L = 20 device on the bench-current diode (W = 6, L = 12), a ratio of unlike
+    devices that the corners move. Fix: nine NMOS tail units (W = 2, L = 4, the tails' own
+    device) in series on the tail gate line carry 1/9 of a unit: lsb_uv 288, 279, 314 at tt, ss,
+    ff (trim bench, no mismatch); in-band noise at codes 0 and 63 fell (9.68 uV worst, ff).
+20. **DAC DNL 0.585 LSB under mismatch** (trimdac bench, 30 samples at tt). Cause: the unit
+    mismatch is about 2.5%, not the 1.9% first assumed (the kit's 5.86 mV um and gm/Id near 30 in
+    deep weak inversion). Fix: unit and reference devices at W = 4 (40 um2): 0.415 LSB worst.
+21. **Output common mode in phase 2 off vcm** (gain bench, vocm_mv). First landing: +16 mV (ss),
+    +34 mV (ff), +63 mV (fs, 1.62 V, 70 C, a crossing). After the changes above: -5.5 mV (tt),
+    +8.4 mV (ss), -26.7 mV (ff). Cause: the CMFB ties vcmfb to vbn in phase 1, and in phase 2 the
+    loop settles where the VMA's output currents balance; vbn is the gate voltage of a replica
+    of the stealer alone, so any common-mode imbalance of the VMA's output branches at
+    vcmfb = vbn is taken up by moving vcmfb, and the output CM moves by that over k (0.74 to 0.93).
+    Two imbalances were found: the trim DAC's common-mode current (64.5 units, about 0.45 uA, into
+    the NMOS current amplifier's inputs, which the loop answers by cutting the stealer's current
+    by half, about 25 mV of vcmfb at ff), and a corner-dependent ratio between the PMOS and NMOS
+    current amplifiers' gains (ss high, ff low). A W = 1.5 replica of the stealer (MV, equal to MCS)
+    moved the CM further down (-35, -17, -69 mV at tt, ss, ff) and was taken back. Not fixed: a
+    fix needs a CM loop with far more DC gain (a stealer that takes a larger share of a larger
+    tail, or a continuous-time CM amplifier, each about 0.5 to 1 uA more), or a replica of the
+    whole VMA's balance; the 26.7 mV at ff costs that much of the 0.5 V single-ended swing at
+    1.98 V, where headroom is widest. Listed in signoff/pending (output_cm).
+22. **Bias cell and DAC draw 4.6 to 4.7 uA against the 3.7 uA of their budget lines** (dacref
+    bench, tt, ss, ff; the 1 uA bench current included). The bias cell copies the bench current
+    twice (MRP, MPN) and feeds 0.25 + 0.5 + 0.5 uA of references. The supply row (20 uA) is met
+    with room; listed in signoff/pending.
+23. **The clock generator's 0.22 uA (entry 12) came from 200 fF bench loads**, about ten times the
+    gate load the top puts on each phase line. With the cells that the top loads it with (switch
+    gates, the comparator, a logic input, 20 fF of wire a line) it draws 98 nA at tt, 125 nA at
+    ff (benches/blocks/clkgen.sp, signoff sim, schematic): met; clkgen_budget leaves the pending list.
