@@ -14,8 +14,9 @@
 * Figures, at each code (suffix _c0, _c32, _c63) and the worst of the three:
 *   peak_ratio  = peak differential output current in the weaker direction (the smaller of the
 *                 largest sourced and largest sunk, which bounds slewing) / quiescent output-branch
-*                 current (the mean of the two NMOS output devices' currents where the differential
-*                 current crosses zero on the up sweep)
+*                 current (the mean of the two NMOS output branches' currents where the differential
+*                 current crosses zero on the up sweep, read from a replica of each branch below:
+*                 the extracted VMA renumbers its devices, so their own currents cannot be probed)
 *   efficiency  = that peak / VMA supply current at the same balance point
 *   hysteresis_mv = gap between the up and down sweeps' zero crossings (a latch of the
 *                 cross-coupled B pair shows here, review R5 and R11)
@@ -41,6 +42,15 @@ Rcmn outn vcm0 {rcm}
 Vcm0 vcm0 0 {vcm}
 Ecm vcmfb 0 vol='{sel}*(v(vbn) + {kcm}*(0.5*(v(outp) + v(outn)) - {vcm})) + (1 - {sel})*{vfb}'
 Xv inp inn outp outn vcmfb itn itp vcn vcp trimp trimn vdda 0 vma
+* replicas of the VMA's NMOS output branches (MO W=40 L=4 nf=2 under the MK cascode W=20 L=1 nf=4
+* lvt, as in the cell): gates on the same trimp/trimn and vcn, drains at vcm, where the outputs sit at
+* the zero crossing; they draw no DC current from those nodes, and each carries its branch's current
+Vrq1 vcm0 rq1 0
+XRK1 rq1 vcn rd1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4
+XRO1 rd1 trimp 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=2
+Vrq2 vcm0 rq2 0
+XRK2 rq2 vcn rd2 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4
+XRO2 rd2 trimn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=2
 .csparam vddc={vdd}
 .control
 set num_threads=1
@@ -74,10 +84,9 @@ while k lt 3
   alterparam sel = 0
   alterparam rcm = 2
   reset
-  save all @m.xv.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xv.xmo2.msky130_fd_pr__nfet_01v8[id]
   dc Vd -0.8 0.8 0.002
   let iout_up = i(Vo)
-  let iq_up = 0.5*(abs(@m.xv.xmo1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv.xmo2.msky130_fd_pr__nfet_01v8[id]))
+  let iq_up = 0.5*(abs(i(Vrq1)) + abs(i(Vrq2)))
   let iv_up = -i(Vdda)
   meas dc x_up when iout_up=0
   meas dc iq0 find iq_up when iout_up=0

@@ -14,6 +14,9 @@ check() {   # check NAME COMMAND...
 }
 mkdir -p build/tests
 
+# the crossings record's generator: margins, misses and failures on a made-up values.csv
+check crossings python3 -m unittest tests/test_crossings.py
+
 # the schematic typist: known answers and garbled descriptions
 check mksch python3 -m unittest tests/test_mksch.py
 
