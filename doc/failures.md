@@ -131,3 +131,53 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     gate load the top puts on each phase line. With the cells that the top loads it with (switch
     gates, the comparator, a logic input, 20 fF of wire a line) it draws 98 nA at tt, 125 nA at
     ff (benches/blocks/clkgen.sp, signoff sim, schematic): met; clkgen_budget leaves the pending list.
+24. **`make layout` drew nothing and passed.** The first mk/layout.mk made each cell by a pattern
+    rule `layout-%` and listed the targets as .PHONY; GNU make does not search implicit rules for
+    phony targets, so the targets had no recipe and succeeded with no Magic run. Fix: a static
+    pattern rule (`$(patsubst ...): layout-%:`) whose recipe checks the tool, the kit file and the
+    script, and fails unless CELL.mag and CELL.gds were written; tests/run_all.sh checks the three
+    messages (layout_missing_script, layout_missing_kit, layout_missing_tool).
+25. **Gain-capacitor array: wiring on the summing nodes** (layout/gaincaps.tcl, extracted with
+    `signoff run signoff/gaincaps.toml`). The first routing ran top-plate straps across other
+    units and put several hundred fF of wiring on the summing nodes (the first extraction's figure
+    was not kept in a file). Fix: tops reached by a met4 tab and via4 beside each plate, met5
+    straps only over the gaps between columns, sp's bus north of the ring and sn's south, bottoms
+    on met2 tracks under each row; the whole array its own image under a half turn with p and n
+    exchanged. Now: sp and sn each carry 68 fF to vss and 21 fF to each other; the extracted
+    ratio is 20.02 to 20.03 (tt, ss, ff) against 19.85 to 20.15.
+26. **VMA drawing: DRC and symmetry faults found on the way** (layout/vma.tcl, Magic's DRC and the
+    kit's KLayout deck through `signoff run signoff/vma.toml`; the counts of the first drawings
+    were not kept). Each generator's own tap ring made the rows too wide and clashed with its
+    neighbours': the rows now lie in a grid of tap strips (guard 0 on the generators). Short metal3
+    channel lines broke the minimum area (met3.6): each line is at least 0.8 um long. The input
+    gate tracks faced the output tracks of the next row across a tap strip: the rails now take
+    the highest gate tracks, between inputs and outputs. outp and outn had different neighbours in
+    the channels: side nets are nested (ca1 cb1 gb1 trimp, then their twins in reverse order) and
+    each side-2 net sits at its side-1 twin's mirrored place.
+27. **CMFB drawing: lost ports and broken devices** (layout/cmfb.tcl; LVS and Magic's DRC
+    through `signoff run signoff/cmfb.toml`). A label placed over a generated device's metal alone
+    is lost when the cell is written, so its net had no port: each port is now a small piece of
+    metal drawn in the cell itself under its label. The kit's generators called while Magic's
+    units were microns drew broken devices: they are called under internal units.
+28. **classab gave no value on the extracted VMA** (`signoff sim signoff/risvma.toml classab
+    --corner ss`, after the layout keys): the bench read the output devices' currents by their
+    schematic names (@m.xv.xmo1...), which extraction renumbers. Fix: a replica of each NMOS output
+    branch in the bench (the same MO and MK devices, gates on trimp/trimn and vcn, drains at vcm
+    where the outputs sit at the zero crossing) carries the quiescent current. peak_ratio on the
+    extracted VMA: 7.77 (ss), 7.75 (tt), 7.52 (ff); 7.77 at ss on the schematic before.
+29. **Start-up 90.5 to 110.5 us against 80 us after the R19 and DNL changes** (startup bench,
+    `signoff sim signoff/risvma.toml startup --corner C`: 90.5 tt, 110.5 ss, 90.5 ff on the
+    extracted core; 90.5 to 110.5 at every crossing of doc/crossings.md's first run). Cause: at
+    power-up the DAC's gate line idac sits near vdd, and the reference that the R19 change set at
+    1/9 of a tail unit (0.1 uA) slewed it, about 8 pF since the DNL change (82 unit gates of
+    40 um2), down 0.9 V in some 80 us; as the DAC's common-mode current came up, the output common
+    mode fell 25 to 45 mV (failure 21's mechanism), after the outputs had looked settled. Fix
+    (xschem/cells/bias.cell, section "trim DAC reference start-up"): two copies of a DAC unit on
+    idac against a sink of Iu/2.5 (six W=0.5 L=20 devices in series on vbn) drive su, the gate of
+    a pull-down MH (lvt, W=4 L=0.5, its well on idac) from idac to vss, with 50 fF holding su low
+    through the supply ramp. While idac is high su is low and MH pulls idac down in a few us; once
+    the copies carry 40% of their final current su goes to vdd and MH is off (its gate 0.8 V or
+    more above idac). Start-up 30.5 us at tt, ss and ff. On the way: MH at L=20 left su coupled up
+    by its 80 fF gate and pulled idac only from 25 us; W=0.42 at L=20 for the sink stopped the
+    kit's operating point at ss (W=0.5 runs); a body-tied MH at W=0.5 L=2 stopped 70 mV above the
+    set level at cold ss, where the lvt threshold is highest (50.5 us).
