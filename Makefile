@@ -32,7 +32,7 @@ help:
 	@echo "make crossings every bench at the crossings of the ranges -> doc/crossings.md (not in CI)"
 
 tools:
-	@for t in xschem ngspice iverilog vvp yosys signoff $(PY); do \
+	@for t in xschem ngspice iverilog vvp yosys magic signoff $(PY); do \
 	  command -v $$t >/dev/null || { echo "make: missing tool: $$t (install it; see README)"; exit 1; }; done
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
 	  { echo "make: missing kit: $(PDK_ROOT)/sky130A (set PDK_ROOT to the SKY130 kit)"; exit 1; }

@@ -23,56 +23,116 @@ instead of the inputs, and the logic searches the trim code, one bit a clock per
 
 ## Results
 
-Figures from `signoff run signoff/risvma.toml` (the sign-off run, which leaves
-build/signoff/risvma/spec/table.md); every figure is from the **schematic** netlists (nothing is
-drawn or extracted yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C),
-with 8 fixed-seed mismatch samples a corner where the row says so. "Worst" is the worst corner or
-sample.
-
-Table as `signoff run signoff/risvma.toml` wrote it on 2026-12-24 (SIGNOFF OPEN: the model row is
-not built yet; the stretch rows are reported, not required). "on the schematic" in the Status
-column is the netlist the figure came from; the logic rows are Icarus and flow figures.
+From `signoff run signoff/risvma.toml` at commit f69941c (2026-12-25; SIGNOFF OPEN: the model row
+is not built yet, and the own rows comparator_cin and bias_dac_supply miss their architecture
+budget lines; all three stand in signoff/pending), at the corners tt (1.8 V, 27 C), ss (1.62 V,
+0 C) and ff (1.98 V, 70 C), with fixed-seed mismatch samples where the row says so. "Worst" is the
+worst corner or sample. Netlists: the VMA, the CMFB and the gain capacitors are simulated from
+their **extracted layouts** (layout/*.tcl by `make layout`, C-only extraction by signoff); every
+other cell (bias, trim DAC, comparator, clock generator, switches, the top's wiring) from its
+**schematic**. signoff's Status column says "on the schematic" whenever any cell of a run is
+simulated from its schematic, so every analog row below reads so, although the three core cells
+in it are the extracted ones; the logic rows are Icarus and OpenROAD figures. doc/review.md puts
+the schematic's and the extracted core's gain, settle, pm, cm_pm and noise side by side.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain 20 within 3%, whole stage clocked at 50 kHz, DAC at mid-scale | at least 19.4, at most 20.6 | 19.832 | V/V | ff | 19.832 | 19.849 | met on the schematic |
-| VMA open-loop DC gain with its CMFB closed and its amplify-phase load | at least 60 | 69.097 | dB | ss | 69.097 | 69.097 | met on the schematic |
-| 1 V differential output step: clocked at -25 mV, amplify phase held, input stepped to +25 mV; time until the output stays within 1 mV of its final value | at most 8 | 3.3449 | us | ss | 2.3253 | 3.3449 | met on the schematic |
-| VMA peak output current over quiescent output-branch current | at least 6 | 8.7803 |  | ss | 8.7803 | 8.7803 | met on the schematic |
-| phase margin of the differential loop at the amplify-phase feedback factor | at least 60 | 85.703 | deg | ff | 85.703 | 104.37 | met on the schematic |
-| magnitude of the input-referred offset after the successive-approximation trim, whole circuit with its logic, under mismatch | at most 500 | 217.24 | uV | ff sample 4 | 8.0924 | 217.24 | met on the schematic |
-| input-referred reach of the 6-bit trim DAC on its weaker side, from mid-scale to code 0 or 63 | at least 8 | 9.2288 | mV | ss | 9.2288 | 15.393 | met on the schematic |
-| in-band input noise 0.5-150 Hz: an estimate from .noise plus sampled kT/C and folded thermal noise | at most 12 | 10.445 | uVrms | ff | 8.9831 | 10.445 | met on the schematic |
-| average supply current over whole clock periods after trim, plus the bench's bias current | at most 20 | 14.616 | uA | tt | 14.616 | 14.616 | met on the schematic |
-| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 19.847 | V/V | tt | 19.847 | 19.847 | met on the schematic |
-| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 19.833 | V/V | ff | 19.833 | 19.849 | met on the schematic |
-| phase margin of the common-mode loop through the CMFB in the amplify phase | at least 60 | 83.079 | deg | ff | 83.079 | 87.768 | met on the schematic |
-| from the supply ramp's end until outp and outn, each, are within 1 mV of their final amplify-phase values; the trim logic starts its search four clock periods (80 us) after reset | at most 80 | 49.9 | us | tt | 29.9 | 49.9 | met on the schematic |
-| stability of the VMA's cross-coupled B pair under mismatch: after an electrode-off overload (inputs to either rail, or +-0.4 V differential) ends, the time until both outputs are within 1 mV of their final amplify-phase values | at most 40 | 18.9 | us | tt sample 1 | 18.9 | 18.9 | met on the schematic |
+| closed-loop gain 20 within 3%, whole stage clocked at 50 kHz, DAC at mid-scale | at least 19.4, at most 20.6 | 20.042 | V/V | ff | 20.021 | 20.042 | met on the schematic |
+| VMA open-loop DC gain with its CMFB closed and its amplify-phase load | at least 60 | 84.562 | dB | ss | 84.562 | 84.562 | met on the schematic |
+| 1 V differential output step: clocked at -25 mV, amplify phase held, input stepped to +25 mV; time until the output stays within 1 mV of its final value | at most 8 | 4.1867 | us | ss | 2.5002 | 4.1867 | met on the schematic |
+| VMA peak output current over quiescent output-branch current | at least 6 | 7.7679 |  | ss | 7.7679 | 7.7679 | met on the schematic |
+| phase margin of the differential loop at the amplify-phase feedback factor | at least 60 | 85.864 | deg | ff | 85.864 | 99.351 | met on the schematic |
+| magnitude of the input-referred offset after the successive-approximation trim, whole circuit with its logic, under mismatch | at most 500 | 179.03 | uV | ff sample 7 | 8.0211 | 179.03 | met on the schematic |
+| input-referred reach of the 6-bit trim DAC on its weaker side, from mid-scale to code 0 or 63 | at least 8 | 8.8758 | mV | ss | 8.8758 | 9.9928 | met on the schematic |
+| in-band input noise 0.5-150 Hz: an estimate from .noise plus sampled kT/C and folded thermal noise | at most 12 | 9.5724 | uVrms | ff | 8.5947 | 9.5724 | met on the schematic |
+| average supply current over whole clock periods after trim, plus the bench's bias current | at most 20 | 14.332 | uA | tt | 14.332 | 14.332 | met on the schematic |
+| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.031 | V/V | tt | 20.031 | 20.031 | met on the schematic |
+| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.041 | V/V | ff | 20.022 | 20.041 | met on the schematic |
+| phase margin of the common-mode loop through the CMFB in the amplify phase | at least 60 | 84.633 | deg | ss | 84.633 | 94.95 | met on the schematic |
+| from the supply ramp's end until outp and outn, each, are within 1 mV of their final amplify-phase values; the trim logic starts its search four clock periods (80 us) after reset | at most 80 | 30.5 | us | tt | 30.5 | 30.5 | met on the schematic |
+| stability of the VMA's cross-coupled B pair under mismatch: after an electrode-off overload (inputs to either rail, or +-0.4 V differential) ends, the time until both outputs are within 1 mV of their final amplify-phase values | at most 40 | 39.4 | us | ss sample 4 | 19.4 | 39.4 | met on the schematic |
 | model against transistors on settled output, in % of a 1 V full scale; parameters from block simulations at the same corner | at most 0.5 |  | % |  |  |  | not measured |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_setup_slack | at least 0 | 45.342 | ns | tt | 45.342 | 45.342 | met |
 | logic_hold_slack | at least 0 | 0.0752 | ns | tt | 0.0752 | 0.0752 | met |
 | logic_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| noise_stretch | at most 6 | 10.445 | uVrms | ff | 8.9831 | 10.445 | missed on the schematic (stretch) |
+| noise_stretch | at most 6 | 9.5724 | uVrms | ff | 8.5947 | 9.5724 | missed on the schematic (stretch) |
 | model, 40 Hz, 10 mVpp differential input | at most -60 |  | dB |  |  |  | not measured (stretch) |
-| input-referred offset before trim (DAC at mid-scale), reported as the specification asks; it has no limit | no limit | 299.19 | uV | tt sample 1 | -1703.4 | 6827.6 | measured on the schematic (stretch) |
-| R9: the frozen amplify-phase network's operating point against the clocked stage's phase-2 end (outp, outn, sp, sn, vcmfb) | at most 1 | 0.33154 | mV | ff | 0.014512 | 0.33154 | met on the schematic |
-| R9: as ol_op_error, for the loop bench | at most 1 | 0.33154 | mV | ff | 0.014512 | 0.33154 | met on the schematic |
-| R9: as ol_op_error, for the noise bench | at most 1 | 0.33154 | mV | ff | 0.014512 | 0.33154 | met on the schematic |
-| output after the trim search in DAC steps, from the search's own first two trials | at least -0.5, at most 0.5 | 0.001575 | LSB | tt | 0.001575 | 0.001575 | met on the schematic |
-| R12: drift of the held amplify-phase output over its last 2 us (leakage into the summing nodes) | at most 1 | 0.0004 | mV | ss | 0.0004 | 0.0004 | met on the schematic |
+| input-referred offset before trim (DAC at mid-scale), reported as the specification asks; it has no limit | no limit | 1219.2 | uV | tt sample 1 | -1780.1 | 1281.9 | measured on the schematic (stretch) |
+| R9: the frozen amplify-phase network's operating point against the clocked stage's phase-2 end (outp, outn, sp, sn, vcmfb) | at most 1 | 0.13764 | mV | ff | 0.032102 | 0.13764 | met on the schematic |
+| R9: as ol_op_error, for the loop bench | at most 1 | 0.13764 | mV | ff | 0.032102 | 0.13764 | met on the schematic |
+| R9: as ol_op_error, for the noise bench | at most 1 | 0.13764 | mV | ff | 0.032102 | 0.13764 | met on the schematic |
+| output after the trim search in DAC steps, from the search's own first two trials | at least -0.5, at most 0.5 | -0.0016874 | LSB | tt | -0.0016874 | -0.0016874 | met on the schematic |
+| R12: drift of the held amplify-phase output over its last 2 us (leakage into the summing nodes) | at most 1 | 0.0002 | mV | ss | 0.0001 | 0.0002 | met on the schematic |
+| R14: the next stage's held sample minus the settled output 100 ns before phase 2d falls, largest magnitude over two trim periods (the comparator strobes) and one amplify period | at most 1 | 0.1771 | mV | ff | 0.0962 | 0.1771 | met on the schematic |
+| R14: comparator strobe pulses after the search is done (the strobe runs only while cal = 1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| R17: the logic raised done after its search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| R17: comparator decisions while cal = 1, one a bit of the 6-bit code | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met on the schematic |
+| R16: the output after start-up against 20 times the applied input, magnitude, within the gain row's 3% | at most 3 | 0.2125 | % | ff | 0.1077 | 0.2125 | met on the schematic |
+| phase 2d's fall to phase 1's rise: the next stage's sampler holds and the outputs are not reset yet, so the comparator decides in it (R14); twice the 30 ns that comparator_decide allows | at least 60 | 72.74 | ns | ff | 72.74 | 140.18 | met on the schematic |
+| strobe's rise to phase 1's rise, the comparator's own time to decide before the outputs reset: the 30 ns that comparator_decide allows and 10 ns for the latch to regenerate fully | at least 40 | 53.23 | ns | ff | 53.23 | 92.43 | met on the schematic |
+| strobe's rise less phase 2d's fall, at the pins (50%): the next stage's sampler opens before the comparator kicks back (R14) | at least 0 | 19.51 | ns | ff | 19.51 | 47.75 | met on the schematic |
+| strobe edges while cal = 1 over one phase-2 to phase-1 change: the comparator is clocked during the search | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| strobe excursions above 10% of vdd while cal = 0, over three phase-2 to phase-1 changes: no kickback outside the search, no comparator edge after done (R14) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| strobe's rise to lclk's rise: the logic samples the comparator's decision at least 50 ns after the strobe (architecture) | at least 50 | 91.7 | ns | ff | 91.7 | 165.65 | met on the schematic |
+| non-overlap of phases 1 and 2, each way, every phase line (plain, delayed, complement) at 50%: 50 to 300 ns at every corner (architecture) | at least 50 | 70.58 | ns | ff | 70.58 | 137.04 | met on the schematic |
+| non-overlap of phases 1 and 2, the longer way: 50 to 300 ns at every corner (architecture) | at most 300 | 139.51 | ns | ss | 72.4 | 139.51 | met on the schematic |
+| phase to delayed phase, the shorter of ph1 to ph1d and ph2 to ph2d: the summing-node switches open before the bottom-plate switches (>= 20 ns, xschem/cells/clkgen.cell) | at least 20 | 36.87 | ns | ff | 36.87 | 63.72 | met on the schematic |
+| edges missing or extra on every output over three periods | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the clock generator's own supply over one whole period with a strobe, loaded as in the top (switch gates, the comparator, a logic input, 20 fF of wire a line): the architecture's 0.2 uA line for clocks and switches | at most 200 | 124.7 | nA | ff | 83.949 | 124.7 | met on the schematic |
+| strobe to decision at 0.2 mV (10 uV at the stage's input), the worse sign, inputs held as the stage holds its outputs in the gap; half the 60 ns that clkgen_gap and clkgen_decide_window keep | at most 30 | 17.082 | ns | ss | 5.865 | 17.082 | met on the schematic |
+| wrong or missing decisions at +-0.2 mV, +-1 mV and +-0.6 V (beyond the 0.5 V differential full scale) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| sigma of the comparator's input offset under mismatch, each sample's offset found by a binary search to 16 uV: the architecture's 1 mV (50 uV at the stage's input, 3 sigma / 20 in the offset budget) | at most 1 | 0.86705 | mV | tt, sigma of 200 samples | 0.86705 | 0.86705 | met on the schematic |
+| supply current at a 50 kHz strobe (every period deciding, as in the search): the architecture's 0.1 uA line | at most 100 | 26.518 | nA | ff | 18.191 | 26.518 | met on the schematic |
+| input capacitance of each input pin while the stage amplifies (the comparator precharged), at 1 MHz: the architecture's 20 fF line | at most 20 | 55.358 | fF | ss | 52.605 | 55.358 | missed on the schematic |
+| the trim DAC's supply with its reference (81 units), the unit set by the bias cell from the 1 uA bench current: the architecture's 0.7 uA line | at most 0.7 | 0.49829 | uA | ff | 0.48916 | 0.49829 | met on the schematic |
+| the DAC's unit current as the bias cell sets it, reported (the trim bench judges its input-referred step) | no limit | 6.1011 | nA | tt | 6.0357 | 6.154 | measured on the schematic (stretch) |
+| bias cell and trim DAC from vdd, the 1 uA bench current included as the idd row includes it: the architecture's lines bias 3 uA and DAC 0.7 uA | at most 3.7 | 4.6922 | uA | ff | 4.5734 | 4.6922 | missed on the schematic |
+| worst DNL over the 63 steps without mismatch, bench reference: every bit carries its binary weight | at most 0.1 | 0.0011307 | LSB | ff | 0.00097626 | 0.0011307 | met on the schematic |
+| worst DNL over the 63 steps under mismatch: the search ends within half the local step, so a step wider by 0.5 LSB adds 0.25 LSB, 90 uV at the plan's 360 uV LSB, within the offset budget's 100 uV for DNL | at most 0.5 | 0.41523 | LSB | tt sample 18 | 0.05154 | 0.41523 | met on the schematic |
+| output step when cal rises, at code 32: the rounding cell's half LSB that makes the search round to the nearest code (R3) | at least -0.55, at most -0.45 | -0.49833 | LSB | ff | -0.50069 | -0.49833 | met on the schematic |
+| on resistance over vcm +- 0.3 V, the worst level (the architecture's 10 kOhm at ss, held at every corner) | at most 10 | 8.4987 | kOhm | ss | 2.1817 | 8.4987 | met on the schematic |
+| off leakage with 0.3 V across, the worst of three placements: R12 puts 20 pA at 0.5% of gain, so 4 pA holds it to 0.1% | at most 4 | 0.13097 | pA | ff | 0.00062884 | 0.13097 | met on the schematic |
+
+The drawn cells, each signed off alone on its extracted netlist (`signoff run signoff/NAME.toml`,
+tt, ss and ff, 2026-12-25: SIGNOFF PASS for each, zero DRC errors in the kit's KLayout deck and
+Magic's rules, LVS matched):
+
+| cell | size (um) | area (um2) | own row | limit | figures (tt, ss, ff) |
+|---|---|---|---|---|---|
+| vma | 140.5 x 110.1 | 15461 | the VMA's own open-loop DC gain, 1.3 pF a side | at least 70 dB | 84.6 to 85.7 dB |
+| cmfb | 18.9 x 13.7 | 259 | sensed common-mode error at vcmfb | at most 10 mV | 0.76 to 1.88 mV |
+| gaincaps | 163.0 x 142.0 | 23146 | Cs/Cf with the array's parasitics | 19.85 to 20.15 | 20.02 to 20.03 |
+
+doc/layout_vma.png, doc/layout_cmfb.png and doc/layout_gaincaps.png show them (doc/layout_png.py
+on the GDS that `make layout` writes).
+
+Records beyond CI (generated, committed with their generators, schematic netlists):
+doc/crossings.md (`make crossings`, commit f69941c: every locked row holds at the eight crossings
+of the ranges; the misses are the two own budget rows above and the stretch noise goal),
+doc/mismatch.md (`make mismatch`, commit 2037f87: sigma before trim 1.65 mV at ss over 200 samples,
+reach over sigma 5.2 at ss and 5.9 at ff, worst after trim of 30 samples 167 uV at ss and 200 uV
+at ff) and doc/attribution.md (`make attribution`, the offset by device group, before the R18
+resizing).
 
 ## Commands
 
-    make sim     # the main job: the whole circuit at typical, the logic trims, then the stage
-                 # amplifies a +-25 mV staircase; prints gain_vv, vos_uv, code
-                 # (signoff sim signoff/risvma.toml func --corner tt)
-    make test    # the project's own tests; ends with "N passed, M failed"
+    make sim         # the main job: the whole circuit at typical, the logic trims, then the stage
+                     # amplifies a +-25 mV staircase; prints gain_vv, vos_uv, code
+                     # (signoff sim signoff/risvma.toml func --corner tt)
+    make test        # the project's own tests; ends with "N passed, M failed"
+    make layout      # draws vma, cmfb and gaincaps in Magic (layout/*.tcl) into build/layout/
+    make signoff     # signoff run on every configuration in signoff/
 
-`make signoff` runs the whole sign-off (about 20 minutes on 8 cores); CI (`.ci/run`) runs
-`make test` and then `signoff run` on each configuration in signoff/.
+Records beyond CI, committed in doc/ with their generators (runs/), failures too:
+
+    make crossings   # every bench at the crossings of the ranges -> doc/crossings.md (about an hour on 4 cores)
+    make mismatch    # 30 trim samples and 200 operating-point samples at ss and ff -> doc/mismatch.md
+    make attribution # the offset before trim by VMA device group, 100 samples at ss -> doc/attribution.md
+
+CI (`.ci/run`) builds the netlists, the logic and the layout, runs `make test`, and then
+`signoff run` on each configuration in signoff/.
 
 ## Sign-off
 
@@ -88,15 +148,18 @@ every check of this design, and the project writes no runner or judge of its own
 | xschem/cells/*.cell | the leaf cells as hand-written device lists with the reason for each size (gaincaps and trimdac are generated by the scripts beside them) |
 | xschem/*.sch | xschem schematics typed out from them by xschem/mksch.py (generated; `make sch`) |
 | spice/risvma.spice | the hand-written top: switches, gain caps and the five blocks with the clock generator |
+| layout/*.tcl | the drawn core: one Magic Tcl script a cell (vma, cmfb, gaincaps), placing the kit's device generators and wiring them (`make layout`) |
 | rtl/sar_trim.sv | the trim logic; rtl/sar_trim_cosim.sv is its one-bit-port top for ngspice's d_cosim |
 | benches/*.sp | ngspice benches, one a row group; stage.inc, phase2.inc and logic.inc are their shared circuit parts; benches/blocks/ are block benches |
 | flow/ | the trim logic through the kit's stock OpenROAD flow (sky130hd) |
-| signoff/ | risvma.limits.toml (the locked copy), risvma.toml (benches, cells, faults), pending |
+| signoff/ | risvma.limits.toml (the locked copy), risvma.toml (benches, cells, layout keys, faults), vma.toml, cmfb.toml, gaincaps.toml (the drawn cells), pending |
+| runs/ | generators of the records beyond CI (crossings, mismatch, attribution) and their configurations |
+| mk/ | the Makefile's parts: layout, records |
 | tests/ | the project's own tests, planted faults (tests/faults/*.patch) |
-| doc/ | datasheet.md, review.md (findings R1 to R13), design_review.rst, failures.md |
+| doc/ | datasheet.md, review.md (findings R1 to R19), failures.md, crossings.md, mismatch.md, attribution.md (generated records), layout plots (doc/layout_png.py) |
 
 ## Tools
 
-ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), xschem, Icarus Verilog, Yosys (read_slang),
+ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), xschem, Magic, Icarus Verilog, Yosys (read_slang),
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit in $PDK_ROOT, python3, make, and `signoff`.
 `make tools` names whatever is missing.

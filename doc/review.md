@@ -1,22 +1,80 @@
-# Review table: design-review findings R1 to R13
+# Review table: design-review findings R1 to R19
 
-One line for each finding of the plan's design review, the bench or test that shows it closed,
-and its result now. Results are from `signoff run signoff/risvma.toml` (schematic netlists, tt,
-ss and ff; mismatch samples where the row has them) unless a line names another command; "not
-yet run" says why.
+One line for each finding of the design reviews (R1 to R13 on the plan, R14 to R19 and the minor
+list on the built stage), the bench or test that shows it closed, and its result now. Unless a line
+names another command, results are from `signoff run signoff/risvma.toml` at commit f69941c
+(corners tt, ss, ff; mismatch samples where the row has them), where the VMA, the CMFB and the
+gain capacitors are simulated from their **extracted layouts** (C-only, `make layout`) and the
+other cells from their schematics. Figures are copied from the runs' spec/values.csv.
+
+## The plan's review (R1 to R13)
 
 | id | finding (short) | shown by | result now |
 |---|---|---|---|
-| R1 | phase 1 stored part of the offset | trim bench at every corner under mismatch (offset row, 8 samples each); tests/logic/tb_sar_trim.sv (offsets either side of each code boundary, both orders) | trim: every sample within the offset row; logic bench: failures = 0. Reset of Cf with both plates at vcm is in spice/risvma.spice (summing nodes and outputs to vcm in phase 1); the code changes on lclk only |
-| R2 | in-band noise did not close | noise bench at every corner, printing vn_ct, vn_fold, vn_ktc | see README results (noise row); Cs = 6 pF, Cf = 300 fF units in xschem/cells/gaincaps.cell |
-| R3 | sign-only search leaves 0 to 1 LSB | trim bench residual_lsb; logic bench cases at +-0.1 LSB around boundaries and half-LSB points | trim at tt: residual within +-0.5 LSB (README); rounding cell of one whole unit (two halves), cal step -0.50 LSB (benches/blocks/trimdac.sp, tt ss ff) |
-| R4 | CMFB recovered 20% a period | startup bench, outp and outn judged each | startup row met at tt, ss, ff; vcmfb is tied to vbn every phase 1 (xschem/cells/cmfb.cell) |
-| R5 | B pair could latch after cut-off | overload bench under mismatch (8 samples a corner), classab up and down with hysteresis | recover row and hysteresis_mv in README results; smoother I_min into every current-amplifier input (xschem/cells/vma.cell) |
-| R6 | mirror pole against device area | loop bench pm_deg at every corner; classab peak_ratio at ss | both met (README) |
-| R7 | plain pfet pair has no headroom at ss | ol and settle at ss | both met at ss; lvt PMOS pair. The crossing runs (slow and cold; fast and hot at low supply) are not yet run: listed in signoff/pending |
-| R8 | gain error at ss | gain bench at every corner (schematic; extraction waits for the layout) | gain met at every corner on the schematic; DC gain 69.1 dB at ss (ol). Extracted runs not yet run: no layout |
-| R9 | frozen benches had no DC point; settle from vcm | ol, loop and noise print op_err_mv against the clocked transient; settle prints start_level_v | op_err_mv at most 0.33 mV (ff; 0.11 at tt, 0.015 at ss); settle starts at -0.50 V |
-| R10 | phase-1 storage cut the trim's reach | gain bench trim_range_mv at every corner | trim_range met at every corner |
-| R11 | C limiter's gate bias at the wrong density | classab peak_ratio and hysteresis at every corner | peak_ratio and hysteresis_mv in README; composite loads at the current amplifiers' peak density (NMOS and PMOS at I_tail/2) |
-| R12 | switch across Cf leaks in phase 2 | settle drift_mv over the held output's last 2 us; gain at ff | drift well under 1 mV; gain met at ff. No switch across Cf |
-| R13 | the drawn network inverted | the planted fault crossed_inputs (a patch crossing the input switches) must fail the gain row | caught by signoff's faults check (gain -19.8 V/V) |
+| R1 | phase 1 stored part of the offset | trim bench at every corner under mismatch (offset row, 8 samples each); tests/logic/tb_sar_trim.sv (offsets either side of each code boundary, both orders) | offset after trim 179.0 uV worst (limit 500); logic bench failures = 0. Cf's plates are both reset to vcm in phase 1 (spice/risvma.spice); the code changes on lclk only |
+| R2 | in-band noise did not close | noise bench at every corner, printing vn_ct, vn_fold, vn_ktc | 8.96, 8.59, 9.57 uVrms at tt, ss, ff (limit 12); Cs = 6 pF, Cf = 300 fF units |
+| R3 | sign-only search leaves 0 to 1 LSB | trim bench residual_lsb; logic bench cases at +-0.1 LSB around boundaries and half-LSB points | residual -0.00169 LSB at tt (within +-0.5); rounding cell of one whole unit, cal step -0.50 LSB (trimdac bench, dac_cal_step row) |
+| R4 | CMFB recovered 20% a period | startup bench, outp and outn judged each | 30.5 us at tt, ss and ff (limit 80), after the start-up helper of doc/failures.md 29 |
+| R5 | B pair could latch after cut-off | overload bench under mismatch, classab up and down with hysteresis | recover 39.4 us worst (limit 40), in 3 of the 24 samples (ss sample 4, ff samples 4 and 6), 19.4 us in the rest: the figure steps by whole periods (held samples 19.4, 39.4, 59.4 us after the overload ends), and in ss sample 4 the sample at 19.4 us was 3.0 mV (vdd case) and 4.4 mV (neg case) from its final value on outn; without mismatch 19.4 us at every crossing (doc/crossings.md). This is close to the limit; its cause is not yet found. classab hysteresis below 0.01 mV at every code (ss in this run; tt and ff at commit e5cea7e) |
+| R6 | mirror pole against device area | loop bench pm_deg at every corner; classab peak_ratio at ss | pm 89.14, 99.35, 85.86 deg; peak_ratio 7.77 at ss |
+| R7 | plain pfet pair has no headroom at ss | ol and settle at ss; the crossings | dc_gain 84.56 dB and settle 4.19 us at ss; every crossing in doc/crossings.md (`make crossings`, schematic) |
+| R8 | gain error at ss | gain bench at every corner on the extracted core | gain 20.03, 20.02, 20.04 V/V (19.4 to 20.6); DC gain 84.56 dB at ss |
+| R9 | frozen benches had no DC point; settle from vcm | ol, loop and noise print op_err_mv against the clocked transient | op_err_mv 0.138 mV worst (limit 1) |
+| R10 | phase-1 storage cut the trim's reach | gain bench trim_range_mv at every corner | 9.17, 8.88, 9.99 mV (limit 8) |
+| R11 | C limiter's gate bias at the wrong density | classab peak_ratio and hysteresis at every corner | peak_ratio 7.77 at ss, the row's corner (limit 6); 7.75 at tt and 7.52 at ff from `signoff sim signoff/risvma.toml classab --corner tt,ff` at commit e5cea7e, before the start-up helper |
+| R12 | switch across Cf leaks in phase 2 | settle drift_mv over the held output's last 2 us | 0.0002 mV (limit 1); no switch across Cf |
+| R13 | the drawn network inverted | the planted fault crossed_inputs must fail the gain row | caught by signoff's faults check |
+
+## The built stage's review (R14 to R19)
+
+| id | finding (short) | shown by | result now |
+|---|---|---|---|
+| R14 | the comparator's kickback reached the next stage's sample; the strobe ran in every period | func bench at tt, ss and ff with the next stage's sampler (kit transmission gate, 1 pF MIM, opened as phase 2d falls) on each output; every clocked bench reads the held sample; own rows kickback and strobe_after_done; clkgen rows on the strobe's timing | kick_mv 0.155, 0.0962, 0.177 mV (limit 1; 43.4 mV at tt with the first strobe timing, doc/failures.md 16); strobe edges after done 0; strobe after phase 2d 29.02, 47.75, 19.51 ns; comparator decides in 17.08 ns at ss inside a window of 92.43 ns |
+| R15 | classab ran without the DAC and with the CM loop open | classab with the bias cell, the DAC at codes 0, 32 and 63 and the CM loop closed through its DC stand-in; the differential output current through a 0 V source | peak_ratio (worst code) 7.77 at ss, the row's corner; 7.75 (tt) and 7.52 (ff) from `signoff sim signoff/risvma.toml classab --corner tt,ff` at commit e5cea7e; the quiescent current from replicas of the output branches, as extraction renumbers the VMA's devices (doc/failures.md 28) |
+| R16 | startup judged settling only | startup prints final_err_pct against 20 vin; own row startup_gain | 0.167, 0.108, 0.212 % (limit 3) |
+| R17 | the search's end was not checked | func prints done, decisions, cal_rise_us, cal_fall_us; own rows search_done, search_decisions | done 1, decisions 6 at every corner |
+| R18 | sigma of the offset before trim 2.7 mV at ss | doc/attribution.md (`make attribution`), doc/mismatch.md (`make mismatch`) | PMOS current amplifier and output devices to regular-Vt L = 1, both pairs W = 40 (doc/failures.md 18): sigma 1.65 mV at ss and 1.64 mV at ff over 200 samples; reach over sigma 5.2 (ss), 5.9 (ff); worst after trim of 30 samples 167 uV (ss), 200 uV (ff) |
+| R19 | the trim step spread 0.30 to 0.50 mV over the corners | trim bench lsb_uv; doc/mismatch.md's LSB range | DAC reference nine tail units in series (doc/failures.md 19): LSB 262 to 301 uV at ss and 298 to 336 uV at ff over the 30 samples, within +-13% of their middle |
+
+doc/mismatch.md was made at commit 2037f87, before the start-up helper of doc/failures.md 29 was
+added to the bias cell; the helper is off once idac is set (its gate 0.8 V above its source), so
+the trim is not expected to move, but the record was not run again.
+
+### The minor list
+
+| item | shown by | result now |
+|---|---|---|
+| block benches in the sign-off | benches/blocks/*.sp are [[bench]] entries of signoff/risvma.toml with own rows (clkgen_*, comparator_*, dac_*, tgate_*), at tt, ss, ff with the kit as the other benches take it | phase-2d-to-phase-1 gap 95.05, 140.2, 72.74 ns; comparator decision 8.44, 17.08, 5.87 ns; tgate Ron 3.45, 8.50, 2.18 kOhm |
+| comparator sigma(Vos) bench | benches/blocks/comparator_vos.sp, 200 samples at tt (row comparator_sigma_vos) | 0.867 mV |
+| d_cosim demonstration deck | moved to tests/dcosim_demo.sp, run by make test (dcosim) | passes |
+| noise bench's plot names | noise.sp keeps each analysis's plot name ($curplot) right after it and reads every result from it, never by an ngspice plot number | runs at every corner |
+| gear integration on supply current | idd bench | 14.574 uA (trapezoidal) against 14.570 uA (gear) at tt; idd 14.33 uA now |
+| output common mode in phase 2 | gain bench prints vocm_mv at every corner | not brought within 10 mV at ff: cause and cost in doc/failures.md 21; listed in signoff/pending (output_cm) |
+
+## Extracted against schematic
+
+The rows that the specification judges on extracted transistors, from the extracted core (the
+sign-off run above) and from the schematics alone (`signoff sim signoff/risvma.toml gain settle
+loop noise --corner tt,ss,ff --schematic`, same commit):
+
+| row | corner | schematic | extracted | limit |
+|---|---|---|---|---|
+| gain (V/V) | tt | 19.98 | 20.03 | 19.4 to 20.6 |
+| gain (V/V) | ss | 19.98 | 20.02 | |
+| gain (V/V) | ff | 19.99 | 20.04 | |
+| settle (us) | tt | 2.30 | 2.50 | at most 8 |
+| settle (us) | ss | 3.99 | 4.19 | |
+| settle (us) | ff | 2.77 | 2.90 | |
+| pm (deg) | tt | 89.93 | 89.14 | at least 60 |
+| pm (deg) | ss | 100.8 | 99.35 | |
+| pm (deg) | ff | 86.47 | 85.86 | |
+| cm_pm (deg) | tt | 90.25 | 89.26 | at least 60 |
+| cm_pm (deg) | ss | 87.55 | 84.63 | |
+| cm_pm (deg) | ff | 94.00 | 94.95 | |
+| noise (uVrms) | tt | 9.04 | 8.96 | at most 12 |
+| noise (uVrms) | ss | 8.65 | 8.59 | |
+| noise (uVrms) | ff | 9.68 | 9.57 | |
+
+The drawn cells' own rows (`signoff run signoff/NAME.toml`, extracted, tt, ss, ff): the VMA's
+open-loop DC gain 84.6 to 85.7 dB (at least 70), the CMFB's sensed common-mode error 0.76 to 1.88 mV
+(at most 10), the array's Cs/Cf 20.02 to 20.03 (19.85 to 20.15).
