@@ -17,6 +17,9 @@ mkdir -p build/tests
 # the crossings record's generator: margins, misses and failures on a made-up values.csv
 check crossings python3 -m unittest tests/test_crossings.py
 
+# the real-number model (model/risvma_model.sv, first cut): known answers in Icarus
+check model bash tests/model/run.sh
+
 # the schematic typist: known answers and garbled descriptions
 check mksch python3 -m unittest tests/test_mksch.py
 

@@ -149,6 +149,7 @@ every check of this design, and the project writes no runner or judge of its own
 | xschem/*.sch | xschem schematics typed out from them by xschem/mksch.py (generated; `make sch`) |
 | spice/risvma.spice | the hand-written top: switches, gain caps and the five blocks with the clock generator |
 | layout/*.tcl | the drawn core: one Magic Tcl script a cell (vma, cmfb, gaincaps), placing the kit's device generators and wiring them (`make layout`) |
+| model/risvma_model.sv | the real-number model of the stage (first cut, one update a clock phase; its command bench is not built yet); tests/model/ tests it in Icarus |
 | rtl/sar_trim.sv | the trim logic; rtl/sar_trim_cosim.sv is its one-bit-port top for ngspice's d_cosim |
 | benches/*.sp | ngspice benches, one a row group; stage.inc, phase2.inc and logic.inc are their shared circuit parts; benches/blocks/ are block benches |
 | flow/ | the trim logic through the kit's stock OpenROAD flow (sky130hd) |
