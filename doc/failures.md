@@ -181,3 +181,28 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     by its 80 fF gate and pulled idac only from 25 us; W=0.42 at L=20 for the sink stopped the
     kit's operating point at ss (W=0.5 runs); a body-tied MH at W=0.5 L=2 stopped 70 mV above the
     set level at cold ss, where the lvt threshold is highest (50.5 us).
+30. **Bias cell and DAC at 4.57 to 4.69 uA against 3.7 uA (entry 22): first attempt, not landed.**
+    On a copy of commit 1e2c0fe, the bias cell's two copies of the bench current (MRP, MPN) were
+    set to 0.5 uA, each diode made of two unit devices in series (MP, MN). The two cascode
+    references (MKS, MQS) were set to 0.25 uA, with their self-cascode devices at half width and
+    twice L. Results from `signoff sim signoff/risvma.toml dacref gain ol settle loop noise startup
+    classab --corner tt,ss,ff` (extracted core, the other cells schematic), against the same
+    benches before the change:
+
+    | row | tt, ss, ff (attempt) | before |
+    |---|---|---|
+    | bias_dac_supply (uA) | 3.04, 2.97, 3.11 (met) | 4.64, 4.57, 4.69 |
+    | gain (V/V) | 20.03, 20.02, 20.04 | — |
+    | dc_gain at ss (dB) | 84.9 | — |
+    | settle (us) | 2.65, 4.44, 3.09 | 2.50, 4.19, 2.90 |
+    | pm (deg) | 88.5, 97.7, 85.4 | — |
+    | cm_pm at ss (deg) | 84.4 | — |
+    | noise (uVrms) | 8.90, 8.52, 9.53 | — |
+    | startup (us) | 30.5 | — |
+    | peak_ratio (classab) | 7.40, 7.73, 6.86 | 7.75, 7.77, 7.52 |
+    | DAC unit (nA) | 5.69 to 6.12 | 6.04 to 6.15 |
+
+    Every locked row holds at tt, ss and ff. peak_ratio at ff loses 0.66, and the crossings' worst
+    was 7.01 before the change. Not landed: the change moves every tail's current, so it needs the
+    whole sign-off, `make crossings` (peak_ratio at the crossings first) and `make mismatch` again,
+    which did not fit in this session. Next step: land it with those runs.
