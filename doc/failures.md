@@ -187,18 +187,18 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     references (MKS, MQS) were set to 0.25 uA, with their self-cascode devices at half width and
     twice L. Results from `signoff sim signoff/risvma.toml dacref gain ol settle loop noise startup
     classab --corner tt,ss,ff` (extracted core, the other cells schematic), against the same
-    benches before the change:
+    rows before the change (the sign-off run at f69941c; classab's tt and ff from e5cea7e):
 
     | row | tt, ss, ff (attempt) | before |
     |---|---|---|
     | bias_dac_supply (uA) | 3.04, 2.97, 3.11 (met) | 4.64, 4.57, 4.69 |
-    | gain (V/V) | 20.03, 20.02, 20.04 | — |
-    | dc_gain at ss (dB) | 84.9 | — |
+    | gain (V/V) | 20.03, 20.02, 20.04 | 20.03, 20.02, 20.04 |
+    | dc_gain at ss (dB) | 84.9 | 84.6 |
     | settle (us) | 2.65, 4.44, 3.09 | 2.50, 4.19, 2.90 |
-    | pm (deg) | 88.5, 97.7, 85.4 | — |
-    | cm_pm at ss (deg) | 84.4 | — |
-    | noise (uVrms) | 8.90, 8.52, 9.53 | — |
-    | startup (us) | 30.5 | — |
+    | pm (deg) | 88.5, 97.7, 85.4 | 89.1, 99.4, 85.9 |
+    | cm_pm at ss (deg) | 84.4 | 84.6 |
+    | noise (uVrms) | 8.90, 8.52, 9.53 | 8.96, 8.59, 9.57 |
+    | startup (us) | 30.5 | 30.5 |
     | peak_ratio (classab) | 7.40, 7.73, 6.86 | 7.75, 7.77, 7.52 |
     | DAC unit (nA) | 5.69 to 6.12 | 6.04 to 6.15 |
 
