@@ -36,7 +36,9 @@ each, the CMFB inverting mirror 0.5 uA.
 | bias | on chip | a 1 uA bench current into the bias cell, mirrored by unit sources (nfet W=2 L=4, pfet W=4 L=4); the trim DAC's reference is nine NMOS tail units in series on the tail gate line (1/9 of a unit); a start-up helper pulls the DAC's gate line down at power-up | the specification's bench current; the DAC's step follows I_tail/gm over the corners (review R19, doc/failures.md 19); the helper brings start-up from 90.5 to 110.5 us down to 30.5 us (doc/failures.md 29) |
 ## Blocks
 
-Figures from `signoff run signoff/risvma.toml` at tt, ss and ff (its spec/table.md), unless named.
+Figures from `signoff run signoff/risvma.toml` at commit f69941c, at tt, ss and ff (its
+spec/table.md), unless named; the block benches of bias, trimdac, comparator, clkgen and tgate
+simulate those cells from their schematics.
 
 | cell | what | figures |
 |---|---|---|
@@ -44,7 +46,7 @@ Figures from `signoff run signoff/risvma.toml` at tt, ss and ff (its spec/table.
 | cmfb | sense caps 2 x 100 fF MIM, vcmfb reset to vbn each phase 1; drawn, 18.9 x 13.7 um (259 um2) | sensed common-mode error 0.76 to 1.88 mV (`signoff run signoff/cmfb.toml`, extracted) |
 | gaincaps | Cs = 20 x 300 fF, Cf = 300 fF per side, one common-centroid array in a dummy ring; drawn, 163.0 x 142.0 um (23146 um2) | Cs/Cf 20.02 to 20.03 with its parasitics (`signoff run signoff/gaincaps.toml`, extracted) |
 | bias | bench current to tail, cascode, CMFB and DAC references; DAC start-up helper | DAC unit 6.10, 6.04, 6.15 nA; bias and DAC 4.64, 4.57, 4.69 uA from vdd with the 1 uA bench current (dacref bench, schematic; over the 3.7 uA of their budget lines, signoff/pending) |
-| trimdac | 6-bit offset-binary current steering, whole-unit rounding cell, units pfet W=4 L=10 | DNL 0.000976 LSB nominal, 0.415 LSB worst of 30 mismatch samples at tt; cal step -0.499 LSB (trimdac bench, schematic) |
+| trimdac | 6-bit offset-binary current steering, whole-unit rounding cell, units pfet W=4 L=10 | DNL 0.000976 LSB nominal at tt, 0.415 LSB worst of 30 mismatch samples at tt; cal step -0.499 LSB (trimdac bench, schematic) |
 | comparator | StrongARM with an SR latch | sigma(Vos) 0.867 mV (200 samples at tt, comparator_vos bench); decides 0.2 mV in 8.44, 17.08, 5.87 ns; input capacitance 53.65 fF at tt, over its 20 fF budget (signoff/pending) |
 | clkgen | non-overlapping phases, delayed phases, strobe (after phase 2d, only while cal), lclk | phase-2d-to-phase-1 gap 95.05, 140.2, 72.74 ns; the comparator's window 66.03, 92.43, 53.23 ns; 99.20 nA at tt |
 | tgate | lvt CMOS switch n 1.3/0.15, p 2.6/0.35 | Ron at most 3.45, 8.50, 2.18 kOhm over vcm +- 0.3 V; off leakage 0.131 pA at ff |
@@ -60,4 +62,5 @@ ff against the limit of 12; the stretch goal of 6 uVrms is missed (signoff/pendi
 ## Not yet in this datasheet
 
 Plots of the main curves, the model's figures and THD, and the characterisation summary by netlist
-source are not made yet (the model is not built: signoff/pending).
+source are not made yet (the model has a first cut, model/risvma_model.sv; its command bench is
+not built: signoff/pending).

@@ -176,7 +176,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     idac against a sink of Iu/2.5 (six W=0.5 L=20 devices in series on vbn) drive su, the gate of
     a pull-down MH (lvt, W=4 L=0.5, its well on idac) from idac to vss, with 50 fF holding su low
     through the supply ramp. While idac is high su is low and MH pulls idac down in a few us; once
-    the copies carry 40% of their final current su goes to vdd and MH is off (its gate 0.8 V or
+    each copy carries 20% of its final current su goes to vdd and MH is off (its gate 0.8 V or
     more above idac). Start-up 30.5 us at tt, ss and ff. On the way: MH at L=20 left su coupled up
     by its 80 fF gate and pulled idac only from 25 us; W=0.42 at L=20 for the sink stopped the
     kit's operating point at ss (W=0.5 runs); a body-tied MH at W=0.5 L=2 stopped 70 mV above the
