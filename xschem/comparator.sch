@@ -5,24 +5,27 @@ V {}
 S {}
 E {}
 T {comparator: xschem schematic, placed and wired (not generated: edit it in xschem); StrongARM latch with a NOR SR latch so that q holds between strobes} -840 -680 0 0 0.4 0.4 {}
-T {clk low: precharge (dp, dn, xp, xn to vdd, no current); clk high: evaluate.
-inp > inn discharges dp first, xp falls, sp rises and the SR latch sets q = 1.
+T {clkd low: precharge (dp, dn, xp, xn and the tail to vdd, no current); clkd high: evaluate. clkd is clk delayed on its rise (see left).
+gp > gn discharges dp first, xp falls, sp rises and the SR latch sets q = 1.
 Offset: the input pair dominates; nfet_01v8 matching constant 3.356 mV*um per device (kit models_global.spice),
-so sigma(dVth) = 4.75 mV*um / sqrt(W*L) for the pair: W*L = 32 um^2 gives 0.84 mV; the latch devices are sized so that
-their share, divided by the pair's integrating gain, stays near 0.2 mV.
-Every pfet is at least 0.25 um long: a 0.15 um pfet leaks about 30 nA per um at ff 70 C.} -840 -635 0 0 0.2 0.2 {}
+so sigma(dVth) = 4.75 mV*um / sqrt(W*L) for the pair: W*L = 96 um^2 gives 0.48 mV at the gates. Closing the switches
+shares each pin's charge with the gates held equal (the stage's output holds about 0.4 pF), and at ss the switches'
+resistance lets the latch's fast currents open a difference on the gates; the offset at the pins pays for both:
+96 um^2 (against 32 um^2 with the pins on the gates) and latch nmos of 8 um^2 keep it near 0.8 mV at every corner.
+Every pfet on the supply is at least 0.25 um long: a 0.15 um pfet leaks about 30 nA per um at ff 70 C.} -840 -635 0 0 0.2 0.2 {}
 T {StrongARM} -840 -520 0 0 0.35 0.35 {}
 T {M0: tail switch, kept weak: the pair stays
 near weak inversion (high gm/Id, high
-integrating gain) and the kickback is
-slow; speed is far above need} 110 172 0 0 0.18 0.18 {}
-T {M1: input pair: 32 um^2 for 0.84 mV
-sigma(Vos) at Avt 4.75 mV*um; W/L 8 for
-gm/Id near weak inversion} -200 32 0 1 0.18 0.18 {}
+integrating gain); 1.5 um wide for the
+larger pair's decision time at ss} 110 172 0 0 0.18 0.18 {}
+T {M1: input pair: 96 um^2 for 0.48 mV
+sigma at the gates (Avt 4.75 mV*um); W/L 24
+for gm/Id near weak inversion} -200 32 0 1 0.18 0.18 {}
 T {M2: matched to M1} 200 32 0 0 0.18 0.18 {}
-T {M3: latch nmos, 4 um^2 (2.4 mV pair
+T {M3: latch nmos, 8 um^2 (1.7 mV pair
 sigma) divided by the pair's
-integrating gain} -262 -150 0 1 0.18 0.18 {}
+integrating gain; 4 um^2 left it the
+largest share after the pair grew} -262 -150 0 1 0.18 0.18 {}
 T {M4: matched to M3} 262 -150 0 0 0.18 0.18 {}
 T {M5: latch pmos, 4 um^2 (4.1 mV pair sigma); enters only
 after xp/xn have fallen, so its share is divided further} -160 -425 0 1 0.18 0.18 {}
@@ -120,9 +123,9 @@ N 1400 260 1600 260 {lab=vss}
 N 0 50 0 170 {lab=tail}
 N 0 230 0 260 {lab=vss}
 N 0 200 0 230 {lab=vss}
-N -840 200 -40 200 {lab=clk}
-N -840 20 -180 20 {lab=inp}
-N 180 20 840 20 {lab=inn}
+N -840 200 -40 200 {lab=clkd}
+N -840 20 -180 20 {lab=gp}
+N 180 20 840 20 {lab=gn}
 N 1060 -440 1060 -350 {lab=vdd}
 N 1060 -350 1060 -320 {lab=vdd}
 N 1060 -170 1060 -120 {lab=vss}
@@ -190,36 +193,36 @@ N 1540 -350 1860 -350 {lab=qb}
 N 1640 -180 1860 -180 {lab=qb}
 N 1900 -210 2020 -210 {lab=q}
 N 1860 170 2020 170 {lab=qb}
-C {ipin.sym} -840 20 0 0 {name=p0 lab=inp}
-C {ipin.sym} 840 20 0 1 {name=p1 lab=inn}
-C {ipin.sym} -840 200 0 0 {name=p2 lab=clk}
+C {ipin.sym} -1700 -60 0 0 {name=p0 lab=inp}
+C {ipin.sym} -1700 180 0 0 {name=p1 lab=inn}
+C {ipin.sym} -1780 -300 0 0 {name=p2 lab=clk}
 C {opin.sym} 2020 -210 0 0 {name=p3 lab=q}
 C {opin.sym} 2020 170 0 0 {name=p4 lab=qb}
 C {iopin.sym} -840 -440 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -840 260 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -120 -300 0 1 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -120 -120 0 1 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -160 20 0 0 {name=M1 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -120 -120 0 1 {name=M3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -160 20 0 0 {name=M1 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -480 -300 0 0 {name=M7 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -720 -120 0 0 {name=M9 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -170 -120 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} -500 -300 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} -500 -300 0 0 {name=l2 lab=clkd}
 C {lab_wire.sym} -300 -220 0 0 {name=l3 lab=xp}
-C {lab_pin.sym} -740 -120 0 0 {name=l4 lab=clk}
+C {lab_pin.sym} -740 -120 0 0 {name=l4 lab=clkd}
 C {lab_wire.sym} -300 -40 0 0 {name=l5 lab=dp}
 C {lab_pin.sym} -110 20 0 1 {name=l6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -300 0 0 {name=M6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -120 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 160 20 0 1 {name=M2 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -120 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 20 0 1 {name=M2 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 1 {name=M8 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -120 0 1 {name=M10 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -120 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 500 -300 0 1 {name=l8 lab=clk}
+C {lab_pin.sym} 500 -300 0 1 {name=l8 lab=clkd}
 C {lab_wire.sym} 300 -200 0 0 {name=l9 lab=xn}
-C {lab_pin.sym} 740 -120 0 1 {name=l10 lab=clk}
+C {lab_pin.sym} 740 -120 0 1 {name=l10 lab=clkd}
 C {lab_wire.sym} 300 -40 0 0 {name=l11 lab=dn}
 C {lab_pin.sym} 110 20 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 200 0 0 {name=M0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 200 0 0 {name=M0 L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 60 50 0 0 {name=l13 lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -320 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -200 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -243,3 +246,170 @@ C {lab_pin.sym} 1610 120 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 200 0 0 {name=M21 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 200 0 1 {name=M22 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1300 120 0 0 {name=l23 lab=sp}
+T {Input switches and strobe timing} -1780 -520 0 0 0.35 0.35 {}
+T {The pins see the comparator only while clk is high (the search's strobe, in the gap after phase 2d): while the stage
+amplifies, each pin sees one switch's junctions (11 to 13 fF) instead of the input pair's gate (55 fF at 32 um^2).
+clk rises: y falls and cp rises (the switches close; the equaliser opens first, by threshold: its n gate is y and its
+p gate cp, each turning off at a gate level that the switch of the same type has not reached); clkd rises about
+1.5 ns later (ss), after the switches have settled, and the latch evaluates.
+clk falls (phase 1d rises: phase 1's reset switches already hold the outputs at vcm): clkd falls at once (precharge;
+the tail goes to vdd and kicks the gates and the outputs up), and the switches open only about 60 ns later (ss; 25 ns
+at ff), once the reset has taken the outputs, and with them the gates, back to vcm; the equaliser then ties gp to gn.
+So the gates start each strobe at the outputs' level and with no memory of the last decision. (With the switches
+opening 9 ns after clkd, the gates kept the kick, 0.57 V above the outputs at ss, and the step at the next strobe
+turned the search's decisions at ss by up to 15 mV: the trim bench left 727 uV.)
+Closing the switches shares the pins' charge with gates held equal: a loss of gain, not an offset (the sign is kept).} -1780 -495 0 0 0.2 0.2 {}
+T {M23, M24: x = not clk, falling slowly
+(M24 long, 4 um) and rising fast} -1780 -160 0 0 0.18 0.18 {}
+T {M25, M26: clkd = not x: rises
+about 1.5 ns after clk (ss),
+falls at once} -1530 -160 0 0 0.18 0.18 {}
+T {M27, M28: y = not clk, rising
+slowly (M27 long, 16 um: about
+60 ns at ss) and falling fast} -1280 -160 0 0 0.18 0.18 {}
+T {M29, M30: cp = not y: rises with
+clk, falls about 60 ns after it (ss)} -1030 -160 0 0 0.18 0.18 {}
+T {M31, M32: switch inp to gp, 10/0.15 each: low Ron
+(about 1 kOhm), so that the latch's fast currents
+through it open little mismatch-driven difference on
+the gates (2/0.15 tripled sigma(Vos)); their junctions
+are the pin's 11 to 13 fF; each pfet at 0.15 um leaks
+only between pin and gate, not from the supply} -1740 60 0 0 0.18 0.18 {}
+T {M33, M34: switch inn to gn, matched to M31, M32} -1740 310 0 0 0.18 0.18 {}
+T {M35, M36: equaliser, ties gp to gn
+while the switches are open} -1240 330 0 0 0.18 0.18 {}
+T {M37: holds the tail at vdd in precharge,
+so that the floating gates do not creep
+with it between strobes} -560 210 0 0 0.18 0.18 {}
+N -1780 -300 -1720 -300 {lab=clk}
+N -1720 -370 -1720 -300 {lab=clk}
+N -1720 -300 -1720 -230 {lab=clk}
+N -1680 -400 -1680 -420 {lab=vdd}
+N -1680 -340 -1680 -300 {lab=x}
+N -1680 -300 -1680 -260 {lab=x}
+N -1680 -300 -1600 -300 {lab=x}
+N -1680 -370 -1640 -370 {lab=vdd}
+N -1680 -230 -1640 -230 {lab=vss}
+N -1680 -200 -1680 -180 {lab=vss}
+N -1530 -300 -1470 -300 {lab=x}
+N -1470 -370 -1470 -300 {lab=x}
+N -1470 -300 -1470 -230 {lab=x}
+N -1430 -400 -1430 -420 {lab=vdd}
+N -1430 -340 -1430 -300 {lab=clkd}
+N -1430 -300 -1430 -260 {lab=clkd}
+N -1430 -300 -1350 -300 {lab=clkd}
+N -1430 -370 -1390 -370 {lab=vdd}
+N -1430 -230 -1390 -230 {lab=vss}
+N -1430 -200 -1430 -180 {lab=vss}
+N -1280 -300 -1220 -300 {lab=clk}
+N -1220 -370 -1220 -300 {lab=clk}
+N -1220 -300 -1220 -230 {lab=clk}
+N -1180 -400 -1180 -420 {lab=vdd}
+N -1180 -340 -1180 -300 {lab=y}
+N -1180 -300 -1180 -260 {lab=y}
+N -1180 -300 -1100 -300 {lab=y}
+N -1180 -370 -1140 -370 {lab=vdd}
+N -1180 -230 -1140 -230 {lab=vss}
+N -1180 -200 -1180 -180 {lab=vss}
+N -1030 -300 -970 -300 {lab=y}
+N -970 -370 -970 -300 {lab=y}
+N -970 -300 -970 -230 {lab=y}
+N -930 -400 -930 -420 {lab=vdd}
+N -930 -340 -930 -300 {lab=cp}
+N -930 -300 -930 -260 {lab=cp}
+N -930 -300 -850 -300 {lab=cp}
+N -930 -370 -890 -370 {lab=vdd}
+N -930 -230 -890 -230 {lab=vss}
+N -930 -200 -930 -180 {lab=vss}
+N -1700 -60 -1580 -60 {lab=inp}
+N -1580 -60 -1580 -30 {lab=inp}
+N -1580 -60 -1420 -60 {lab=inp}
+N -1420 -60 -1420 -30 {lab=inp}
+N -1580 30 -1580 60 {lab=gp}
+N -1580 60 -1420 60 {lab=gp}
+N -1420 30 -1420 60 {lab=gp}
+N -1420 60 -1180 60 {lab=gp}
+N -1580 0 -1540 0 {lab=vss}
+N -1420 0 -1460 0 {lab=vdd}
+N -1700 180 -1580 180 {lab=inn}
+N -1580 180 -1580 210 {lab=inn}
+N -1580 180 -1420 180 {lab=inn}
+N -1420 180 -1420 210 {lab=inn}
+N -1580 270 -1580 300 {lab=gn}
+N -1580 300 -1420 300 {lab=gn}
+N -1420 270 -1420 300 {lab=gn}
+N -1420 300 -1180 300 {lab=gn}
+N -1580 240 -1540 240 {lab=vss}
+N -1420 240 -1460 240 {lab=vdd}
+N -1180 60 -1180 150 {lab=gp}
+N -1180 60 -1020 60 {lab=gp}
+N -1020 60 -1020 150 {lab=gp}
+N -1020 60 -940 60 {lab=gp}
+N -1180 300 -1180 210 {lab=gn}
+N -1180 300 -1020 300 {lab=gn}
+N -1020 300 -1020 210 {lab=gn}
+N -1020 300 -940 300 {lab=gn}
+N -1180 180 -1150 180 {lab=vss}
+N -1020 180 -1050 180 {lab=vdd}
+N -480 130 -480 110 {lab=vdd}
+N -480 190 -480 210 {lab=tail}
+N -480 160 -450 160 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 -370 0 0 {name=M23 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 -230 0 0 {name=M24 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1450 -370 0 0 {name=M25 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1450 -230 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -370 0 0 {name=M27 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -230 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -950 -370 0 0 {name=M29 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -950 -230 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 0 0 0 {name=M31 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 0 0 1 {name=M32 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 240 0 0 {name=M33 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 240 0 1 {name=M34 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 180 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 180 0 1 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 160 0 0 {name=M37 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1680 -420 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} -1640 -370 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -1640 -230 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} -1680 -180 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} -1600 -300 0 1 {name=l28 lab=x}
+C {lab_pin.sym} -1530 -300 0 0 {name=l29 lab=x}
+C {lab_pin.sym} -1430 -420 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} -1390 -370 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} -1390 -230 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} -1430 -180 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -1350 -300 0 1 {name=l34 lab=clkd}
+C {lab_pin.sym} -1280 -300 0 0 {name=l35 lab=clk}
+C {lab_pin.sym} -1180 -420 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} -1140 -370 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} -1140 -230 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} -1180 -180 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} -1100 -300 0 1 {name=l40 lab=y}
+C {lab_pin.sym} -1030 -300 0 0 {name=l41 lab=y}
+C {lab_pin.sym} -930 -420 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} -890 -370 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} -890 -230 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} -930 -180 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} -850 -300 0 1 {name=l46 lab=cp}
+C {lab_pin.sym} -1620 0 0 0 {name=l47 lab=cp}
+C {lab_pin.sym} -1380 0 0 1 {name=l48 lab=y}
+C {lab_pin.sym} -1540 0 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} -1460 0 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} -1620 240 0 0 {name=l51 lab=cp}
+C {lab_pin.sym} -1380 240 0 1 {name=l52 lab=y}
+C {lab_pin.sym} -1540 240 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} -1460 240 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} -1220 180 0 0 {name=l55 lab=y}
+C {lab_pin.sym} -980 180 0 1 {name=l56 lab=cp}
+C {lab_pin.sym} -1150 180 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} -1050 180 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} -940 60 0 1 {name=l59 lab=gp}
+C {lab_pin.sym} -940 300 0 1 {name=l60 lab=gn}
+C {lab_pin.sym} -840 20 0 0 {name=l61 lab=gp}
+C {lab_pin.sym} 840 20 0 1 {name=l62 lab=gn}
+C {lab_pin.sym} -840 200 0 0 {name=l63 lab=clkd}
+C {lab_pin.sym} -480 110 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} -480 210 0 0 {name=l65 lab=tail}
+C {lab_pin.sym} -520 160 0 0 {name=l66 lab=clkd}
+C {lab_pin.sym} -450 160 0 1 {name=l67 lab=vdd}

@@ -18,8 +18,9 @@
 *   cin_pre_ff, cin_eval_ff   small-signal input capacitance at 1 MHz of one input pin, in
 *                     precharge (clk low, inputs at vcm) and evaluated (clk high, latched, +-50 mV)
 *   cin_ff            the load on each stage output while it amplifies (phase 2: the comparator is
-*                     precharged), cin_pre_ff; evaluated, the pair's channels add their whole gate,
-*                     but only in the gap, when the next stage's sampler already holds
+*                     precharged and its input switches are open), cin_pre_ff; evaluated, the switches
+*                     are closed and the pins see the pair's whole gate, but only in the gap, when the
+*                     next stage's sampler already holds, and only while cal = 1
 * The inputs: each as the stage's output holds it in the gap after phase 2d (the next stage's sampler
 * open): 0.4 pF (Cf into the summing node, 0.3 pF, and the cmfb's 0.1 pF sense cap) with the loop's
 * restoring 1/(beta Gm) = 380 kOhm (beta = 0.044, Gm = 60 uS, architecture.md) to the level.

@@ -72,7 +72,8 @@ sar_trim: clk (= lclk), rst_n (asynchronous, active low), start, cmp in; cal, co
 3. Each bit is tried for VOTES clock periods with one code (VOTES = 31 by default, a majority
    against the comparator's and the stage's sampled noise, about 70 uVrms at the input a
    decision). The comparator strobes once a period, in the gap after ph2d falls, only while
-   cal = 1; lclk takes its decision inside the next phase 1.
+   cal = 1; lclk takes its decision inside the next phase 1. Its input switches close only while
+   the strobe is high, so while the stage amplifies each output sees about 12 fF of it.
 4. After the sixth bit (4 + 6 x 31 = 190 periods, 3.8 ms) the logic releases cal, holds the code
    and raises done, which stays high until reset. The stage then amplifies with the code held.
 
@@ -107,7 +108,8 @@ schematics are in doc/datasheet_rows.md.
 | model against transistors (% of 1 V) | at most 0.5 | 0.076 | 0.065 | 0.091 |
 | THD on the model, 40 Hz 10 mVpp (dB) | below -60 (stretch) | -126.4 | -120.4 | -130.3 |
 | bias cell and DAC with the bench current (uA) | at most 3.7 (own row) | 3.04 | 2.97 | 3.11 |
-| comparator input capacitance (fF) | at most 20 (own row) | missed: 52.6 to 55.4 over the corners, signoff/pending | | |
+| comparator input capacitance (fF), schematic, `signoff sim signoff/risvma.toml comparator --corner tt,ss,ff` after doc/failures.md 38 | at most 20 (own row) | 11.6 | 12.6 | 10.6 |
+| comparator sigma(Vos) at its pins, 200 samples (mV), schematic, `signoff sim ... comparator_vos` after doc/failures.md 38 | at most 1 (own row) | 0.80 | 0.84 | 0.80 |
 
 The calibration record (doc/calibration.md, `make calibration` at commit 639a8dd): 1,000 seeded
 offsets a corner, drawn from the 30-sample record's mean and sigma, trimmed by the logic

@@ -285,3 +285,44 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     depending on the draw; a margin needs a smaller comparator offset, which costs input
     capacitance (entry 31), or a smaller step, which the 8 mV reach row bounds (8.96 mV at ss now).
     Open in signoff/pending (trim_aim).
+38. **Comparator input capacitance (entries 11, 31): attempt 4, met, and what failed on the way.**
+    The pins now reach the input pair through switches that close only while the strobe is high
+    (in the gap after phase 2d, and only while cal = 1); while the stage amplifies each pin sees the
+    switches' junctions alone. No port is added: the comparator times its switches and its latch
+    from clk with four inverters (xschem/comparator.sch, M23 to M37). Runs: prototype netlists in
+    copies of the signoff run folders of ad26f65 (the comparator and comparator_vos benches, 200
+    seeds, ngspice's "hsa" compatibility as signoff runs it), then `signoff sim
+    signoff/risvma.toml comparator comparator_vos trim func clkgen --corner tt,ss,ff` (schematic).
+    - First cut, switches 2/0.15 and the latch clocked 1 ns after them: cin_ff 2.2 to 2.6 fF, but
+      sigma(Vos) three times the old one (2.86 against 0.95 mV over 40 samples at tt, the same
+      harness). Cause: the latch's fast currents through each switch's 3 kOhm open a difference on
+      the gates that the pair's own mismatch sets. Switches of 8/0.15 brought it to 1.27 mV; 16/0.15
+      no lower (1.28 mV).
+    - The rest is charge sharing: the gates, held equal between strobes, take part of each pin's
+      charge when the switches close (about 0.4 pF at the stage's output), a loss of gain that the
+      offset at the pins pays for. Fix: the pair at 96 um^2 (48/2, against 16/2), the latch nmos at
+      8 um^2, the tail at 1.5/0.5, switches 10/0.15. The bench at ss showed what tt did not: with a
+      64 um^2 pair and 8/0.15 switches sigma(Vos) was 0.89 mV at tt and 1.04 mV at ss (slower
+      switches), so the row comparator_sigma_vos now runs at every corner, not at tt alone.
+    - Between strobes the floating gates crept up with the tail, which charges slowly in weak
+      inversion: 0.4 to 0.6 V above the pins before the next strobe. Fix: M37 holds the tail at vdd
+      in precharge.
+    - In the whole stage (trim bench, 8 samples a corner) the search then left 727 uV at ss (sample
+      4; four samples beyond 500 uV), though the block benches passed. Cause, read from that
+      sample's waveforms: the precharge kicks the outputs and the gates up by about 0.57 V, and the
+      switches opened 9 ns later, before phase 1's reset had taken the outputs back; at the next
+      strobe the gates, still 0.57 V high, stepped down onto the outputs and turned the comparator's
+      input by up to 15 mV (a decision at +11.9 mV read negative). Fix: the switches open about
+      60 ns after the precharge (25 ns at ff; M27 16 um long), once the reset has taken outputs and
+      gates back to vcm. Sample 4 then ends at 169 uV, sample 2 at 31 uV (was 581 uV).
+    - Tried and dropped: starting the latch before the switches close (the gates would return to
+      the outputs' level by charge conservation) decided wrongly at 0.2 mV (2 to 5 wrong decisions
+      a corner): the latch integrates its own offset before the input arrives.
+    Result (`signoff sim signoff/risvma.toml comparator comparator_vos trim func clkgen --corner
+    tt,ss,ff`, schematic, on the commit that lands this entry): cin_ff 10.6 to 12.6 fF (ss worst)
+    against 20 fF; sigma(Vos) 0.80 (tt), 0.84 (ss), 0.80 mV (ff) over 200 samples against 1 mV
+    (0.92 mV at tt before); decision at 0.2 mV 26.9 ns at ss against 30 ns (17.1 ns before);
+    supply 48 to 72 nA against 100 nA; the trim bench's worst offset after trim 169 uV (ss sample
+    4; 169 uV before); kickback 0.17 mV; the clock generator 128 nA (125 nA before). The cost: a
+    pair three times larger, 13 more devices, and a common-mode step on the outputs at each strobe
+    (in the gap, only while cal = 1, after the next stage's sampler has opened).

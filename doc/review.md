@@ -45,7 +45,7 @@ the trim is not expected to move, but the record was not run again.
 | item | shown by | result now |
 |---|---|---|
 | block benches in the sign-off | benches/blocks/*.sp are [[bench]] entries of signoff/risvma.toml with own rows (clkgen_*, comparator_*, dac_*, tgate_*), at tt, ss, ff with the kit as the other benches take it | phase-2d-to-phase-1 gap 95.05, 140.2, 72.74 ns; comparator decision 8.44, 17.08, 5.87 ns; tgate Ron 3.45, 8.50, 2.18 kOhm |
-| comparator sigma(Vos) bench | benches/blocks/comparator_vos.sp, 200 samples at tt (row comparator_sigma_vos) | 0.867 mV |
+| comparator sigma(Vos) bench | benches/blocks/comparator_vos.sp, 200 samples (row comparator_sigma_vos): at tt alone until the input switches of doc/failures.md 38 made the offset depend on the corner, at tt, ss and ff since | 0.867 mV at tt before; 0.80, 0.84, 0.80 mV (tt, ss, ff) after, `signoff sim signoff/risvma.toml comparator_vos --corner tt,ss,ff` (schematic) |
 | d_cosim demonstration deck | moved to tests/dcosim_demo.sp, run by make test (dcosim) | passes |
 | noise bench's plot names | noise.sp keeps each analysis's plot name ($curplot) right after it and reads every result from it, never by an ngspice plot number | runs at every corner |
 | gear integration on supply current | idd bench | 14.574 uA (trapezoidal) against 14.570 uA (gear) at tt; idd 14.33 uA now |
