@@ -246,7 +246,7 @@ C {lab_pin.sym} 1610 120 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 200 0 0 {name=M21 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 200 0 1 {name=M22 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1300 120 0 0 {name=l23 lab=sp}
-T {Input switches and strobe timing} -1780 -520 0 0 0.35 0.35 {}
+T {Input switches and strobe timing} -1780 -800 0 0 0.35 0.35 {}
 T {The pins see the comparator only while clk is high (the search's strobe, in the gap after phase 2d): while the stage
 amplifies, each pin sees one switch's junctions (11 to 13 fF) instead of the input pair's gate (55 fF at 32 um^2).
 clk rises: y falls and cp rises (the switches close; the equaliser opens first, by threshold: its n gate is y and its
@@ -258,7 +258,7 @@ at ff), once the reset has taken the outputs, and with them the gates, back to v
 So the gates start each strobe at the outputs' level and with no memory of the last decision. (With the switches
 opening 9 ns after clkd, the gates kept the kick, 0.57 V above the outputs at ss, and the step at the next strobe
 turned the search's decisions at ss by up to 15 mV: the trim bench left 727 uV.)
-Closing the switches shares the pins' charge with gates held equal: a loss of gain, not an offset (the sign is kept).} -1780 -495 0 0 0.2 0.2 {}
+Closing the switches shares the pins' charge with gates held equal: a loss of gain, not an offset (the sign is kept).} -1780 -770 0 0 0.2 0.2 {}
 T {M23, M24: x = not clk, falling slowly
 (M24 long, 4 um) and rising fast} -1780 -160 0 0 0.18 0.18 {}
 T {M25, M26: clkd = not x: rises
@@ -266,9 +266,9 @@ about 1.5 ns after clk (ss),
 falls at once} -1530 -160 0 0 0.18 0.18 {}
 T {M27, M28: y = not clk, rising
 slowly (M27 long, 16 um: about
-60 ns at ss) and falling fast} -1280 -160 0 0 0.18 0.18 {}
+60 ns at ss) and falling fast} -1240 -160 0 0 0.18 0.18 {}
 T {M29, M30: cp = not y: rises with
-clk, falls about 60 ns after it (ss)} -1030 -160 0 0 0.18 0.18 {}
+clk, falls about 60 ns after it (ss)} -990 -160 0 0 0.18 0.18 {}
 T {M31, M32: switch inp to gp, 10/0.15 each: low Ron
 (about 1 kOhm), so that the latch's fast currents
 through it open little mismatch-driven difference on
@@ -287,7 +287,7 @@ N -1720 -300 -1720 -230 {lab=clk}
 N -1680 -400 -1680 -420 {lab=vdd}
 N -1680 -340 -1680 -300 {lab=x}
 N -1680 -300 -1680 -260 {lab=x}
-N -1680 -300 -1600 -300 {lab=x}
+N -1680 -300 -1620 -300 {lab=x}
 N -1680 -370 -1640 -370 {lab=vdd}
 N -1680 -230 -1640 -230 {lab=vss}
 N -1680 -200 -1680 -180 {lab=vss}
@@ -297,30 +297,30 @@ N -1470 -300 -1470 -230 {lab=x}
 N -1430 -400 -1430 -420 {lab=vdd}
 N -1430 -340 -1430 -300 {lab=clkd}
 N -1430 -300 -1430 -260 {lab=clkd}
-N -1430 -300 -1350 -300 {lab=clkd}
+N -1430 -300 -1370 -300 {lab=clkd}
 N -1430 -370 -1390 -370 {lab=vdd}
 N -1430 -230 -1390 -230 {lab=vss}
 N -1430 -200 -1430 -180 {lab=vss}
-N -1280 -300 -1220 -300 {lab=clk}
-N -1220 -370 -1220 -300 {lab=clk}
-N -1220 -300 -1220 -230 {lab=clk}
-N -1180 -400 -1180 -420 {lab=vdd}
-N -1180 -340 -1180 -300 {lab=y}
-N -1180 -300 -1180 -260 {lab=y}
-N -1180 -300 -1100 -300 {lab=y}
-N -1180 -370 -1140 -370 {lab=vdd}
-N -1180 -230 -1140 -230 {lab=vss}
-N -1180 -200 -1180 -180 {lab=vss}
-N -1030 -300 -970 -300 {lab=y}
-N -970 -370 -970 -300 {lab=y}
-N -970 -300 -970 -230 {lab=y}
-N -930 -400 -930 -420 {lab=vdd}
-N -930 -340 -930 -300 {lab=cp}
-N -930 -300 -930 -260 {lab=cp}
-N -930 -300 -850 -300 {lab=cp}
-N -930 -370 -890 -370 {lab=vdd}
-N -930 -230 -890 -230 {lab=vss}
-N -930 -200 -930 -180 {lab=vss}
+N -1240 -300 -1180 -300 {lab=clk}
+N -1180 -370 -1180 -300 {lab=clk}
+N -1180 -300 -1180 -230 {lab=clk}
+N -1140 -400 -1140 -420 {lab=vdd}
+N -1140 -340 -1140 -300 {lab=y}
+N -1140 -300 -1140 -260 {lab=y}
+N -1140 -300 -1080 -300 {lab=y}
+N -1140 -370 -1100 -370 {lab=vdd}
+N -1140 -230 -1100 -230 {lab=vss}
+N -1140 -200 -1140 -180 {lab=vss}
+N -990 -300 -930 -300 {lab=y}
+N -930 -370 -930 -300 {lab=y}
+N -930 -300 -930 -230 {lab=y}
+N -890 -400 -890 -420 {lab=vdd}
+N -890 -340 -890 -300 {lab=cp}
+N -890 -300 -890 -260 {lab=cp}
+N -890 -300 -830 -300 {lab=cp}
+N -890 -370 -850 -370 {lab=vdd}
+N -890 -230 -850 -230 {lab=vss}
+N -890 -200 -890 -180 {lab=vss}
 N -1700 -60 -1580 -60 {lab=inp}
 N -1580 -60 -1580 -30 {lab=inp}
 N -1580 -60 -1420 -60 {lab=inp}
@@ -358,10 +358,10 @@ C {sky130_fd_pr/pfet_01v8.sym} -1700 -370 0 0 {name=M23 L=0.25 W=0.84 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} -1700 -230 0 0 {name=M24 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1450 -370 0 0 {name=M25 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1450 -230 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -370 0 0 {name=M27 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -230 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -950 -370 0 0 {name=M29 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -950 -230 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1160 -370 0 0 {name=M27 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1160 -230 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -910 -370 0 0 {name=M29 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -910 -230 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1600 0 0 0 {name=M31 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 0 0 1 {name=M32 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1600 240 0 0 {name=M33 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -373,25 +373,25 @@ C {lab_pin.sym} -1680 -420 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} -1640 -370 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -1640 -230 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -1680 -180 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} -1600 -300 0 1 {name=l28 lab=x}
+C {lab_pin.sym} -1620 -300 0 1 {name=l28 lab=x}
 C {lab_pin.sym} -1530 -300 0 0 {name=l29 lab=x}
 C {lab_pin.sym} -1430 -420 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} -1390 -370 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} -1390 -230 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} -1430 -180 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} -1350 -300 0 1 {name=l34 lab=clkd}
-C {lab_pin.sym} -1280 -300 0 0 {name=l35 lab=clk}
-C {lab_pin.sym} -1180 -420 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} -1140 -370 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} -1140 -230 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} -1180 -180 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} -1100 -300 0 1 {name=l40 lab=y}
-C {lab_pin.sym} -1030 -300 0 0 {name=l41 lab=y}
-C {lab_pin.sym} -930 -420 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} -890 -370 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} -890 -230 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} -930 -180 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} -850 -300 0 1 {name=l46 lab=cp}
+C {lab_pin.sym} -1370 -300 0 1 {name=l34 lab=clkd}
+C {lab_pin.sym} -1240 -300 0 0 {name=l35 lab=clk}
+C {lab_pin.sym} -1140 -420 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} -1100 -370 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} -1100 -230 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} -1140 -180 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} -1080 -300 0 1 {name=l40 lab=y}
+C {lab_pin.sym} -990 -300 0 0 {name=l41 lab=y}
+C {lab_pin.sym} -890 -420 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} -850 -370 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} -850 -230 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} -890 -180 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} -830 -300 0 1 {name=l46 lab=cp}
 C {lab_pin.sym} -1620 0 0 0 {name=l47 lab=cp}
 C {lab_pin.sym} -1380 0 0 1 {name=l48 lab=y}
 C {lab_pin.sym} -1540 0 0 1 {name=l49 lab=vss}

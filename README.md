@@ -112,9 +112,10 @@ on the GDS that `make layout` writes).
 
 Records beyond CI (generated, committed with their generators, failures too):
 doc/crossings.md (`make crossings`: every bench at the eight crossings of the ranges, schematic),
-doc/mismatch.md (`make mismatch`, commit 17b8b50, schematic: sigma before trim 1.59 mV at ss over
+doc/mismatch.md (`make mismatch`, commit 7a0dbdf, schematic: sigma before trim 1.59 mV at ss over
 200 samples, reach over sigma 5.4 at ss and 6.3 at ff, worst after trim of 30 samples 190 uV at ss
-and 248 uV at ff; the record at 180edac, other draws, read 256 uV at ss), doc/calibration.md (`make calibration`, commit 639a8dd: 1,000 seeded offsets a
+and 247 uV at ff; 190 and 248 uV at 17b8b50 with the comparator of then; the record at 180edac,
+other draws, read 256 uV at ss), doc/calibration.md (`make calibration`, commit 639a8dd: 1,000 seeded offsets a
 corner through the model and the logic, 100% within 500 uV, worst 201 uV), doc/thd.md (`make
 thd`, the model's THD sweep) and doc/attribution.md (`make attribution`, the offset by device
 group, before the R18 resizing).

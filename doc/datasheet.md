@@ -114,9 +114,10 @@ schematics are in doc/datasheet_rows.md.
 The calibration record (doc/calibration.md, `make calibration` at commit 639a8dd): 1,000 seeded
 offsets a corner, drawn from the 30-sample record's mean and sigma, trimmed by the logic
 (VOTES = 31) around the model with its sampled noise: 100% within 500 uV at tt, ss and ff, worst
-190, 181 and 201 uV. The mismatch record (doc/mismatch.md, `make mismatch` at commit 17b8b50,
-schematic): sigma before trim 1.59 mV at ss over 200 samples, reach over sigma 5.4 (ss) and 6.3
-(ff), worst after trim of 30 samples 190 uV (ss) and 248 uV (ff). The same record at commit
+190, 181 and 201 uV. The mismatch record (doc/mismatch.md, `make mismatch` at commit 7a0dbdf,
+with the switched-input comparator, schematic): sigma before trim 1.59 mV at ss over 200 samples,
+reach over sigma 5.4 (ss) and 6.3 (ff), worst after trim of 30 samples 190 uV (ss) and 247 uV
+(ff); at commit 17b8b50, with the comparator of then, 190 and 248 uV. The same record at commit
 180edac (other draws: the netlists have changed since, the leaf cells among them redrawn) read
 256 uV at ss, over the 250 uV aim by one sample left 0.85 LSB from zero, and 186 uV at ff:
 the aim holds or misses by one sample in 30, depending on the draw (signoff/pending, trim_aim). The crossings record: doc/crossings.md.
