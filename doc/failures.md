@@ -326,3 +326,6 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     4; 169 uV before); kickback 0.17 mV; the clock generator 128 nA (125 nA before). The cost: a
     pair three times larger, 13 more devices, and a common-mode step on the outputs at each strobe
     (in the gap, only while cal = 1, after the next stage's sampler has opened).
+    The first clean-clone CI after this change (41fd45d) still ran comparator_sigma_vos at tt alone:
+    signoff runs a row's mismatch samples at the corners that the row names, and at tt when it names
+    none. The row names tt, ss and ff since.
