@@ -23,9 +23,10 @@ instead of the inputs, and the logic searches the trim code, one bit a clock per
 
 ## Results
 
-From `make signoff` (`signoff run signoff/risvma.toml`) at commit 76d88db (2026-12-25; SIGNOFF
-OPEN: every locked and own row is met but the own row comparator_cin, which misses its architecture budget line
-after three recorded attempts and stands in signoff/pending; the stretch noise goal is missed; the four planted faults are caught),
+From `signoff run signoff/risvma.toml` in CI (`.ci/run` on a clean clone of commit 5724902,
+2026-12-25; SIGNOFF PASS: every locked and own row is met; the stretch noise goal, a stretch row,
+is missed and stands in signoff/pending with the project's other open aims; the four planted
+faults are caught),
 at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with fixed-seed mismatch
 samples where the row says so. "Worst" is the worst corner or sample. Netlists: the VMA, the CMFB
 and the gain capacitors are simulated from their **extracted layouts** (layout/*.tcl by `make
@@ -40,62 +41,62 @@ typical and greatest figure from the schematic, the extracted core and the model
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | closed-loop gain 20 within 3%, whole stage clocked at 50 kHz, DAC at mid-scale | at least 19.4, at most 20.6 | 20.042 | V/V | ff | 20.022 | 20.042 | met on the schematic |
-| VMA open-loop DC gain with its CMFB closed and its amplify-phase load | at least 60 | 84.891 | dB | ss | 84.891 | 84.891 | met on the schematic |
-| 1 V differential output step: clocked at -25 mV, amplify phase held, input stepped to +25 mV; time until the output stays within 1 mV of its final value | at most 8 | 4.4376 | us | ss | 2.6473 | 4.4376 | met on the schematic |
-| VMA peak output current over quiescent output-branch current | at least 6 | 7.728 |  | ss | 7.728 | 7.728 | met on the schematic |
-| phase margin of the differential loop at the amplify-phase feedback factor | at least 60 | 85.448 | deg | ff | 85.448 | 97.7 | met on the schematic |
-| magnitude of the input-referred offset after the successive-approximation trim, whole circuit with its logic, under mismatch | at most 500 | 169.47 | uV | ss sample 4 | 8.068 | 169.47 | met on the schematic |
-| input-referred reach of the 6-bit trim DAC on its weaker side, from mid-scale to code 0 or 63 | at least 8 | 9.1561 | mV | ss | 9.1561 | 10.611 | met on the schematic |
-| in-band input noise 0.5-150 Hz: an estimate from .noise plus sampled kT/C and folded thermal noise | at most 12 | 9.5272 | uVrms | ff | 8.5182 | 9.5272 | met on the schematic |
+| VMA open-loop DC gain with its CMFB closed and its amplify-phase load | at least 60 | 84.887 | dB | ss | 84.887 | 84.887 | met on the schematic |
+| 1 V differential output step: clocked at -25 mV, amplify phase held, input stepped to +25 mV; time until the output stays within 1 mV of its final value | at most 8 | 4.3545 | us | ss | 2.539 | 4.3545 | met on the schematic |
+| VMA peak output current over quiescent output-branch current | at least 6 | 7.7294 |  | ss | 7.7294 | 7.7294 | met on the schematic |
+| phase margin of the differential loop at the amplify-phase feedback factor | at least 60 | 85.356 | deg | ff | 85.356 | 97.88 | met on the schematic |
+| magnitude of the input-referred offset after the successive-approximation trim, whole circuit with its logic, under mismatch | at most 500 | 169.32 | uV | ss sample 4 | 6.2694 | 169.32 | met on the schematic |
+| input-referred reach of the 6-bit trim DAC on its weaker side, from mid-scale to code 0 or 63 | at least 8 | 9.1562 | mV | ss | 9.1562 | 10.611 | met on the schematic |
+| in-band input noise 0.5-150 Hz: an estimate from .noise plus sampled kT/C and folded thermal noise | at most 12 | 9.5408 | uVrms | ff | 8.5245 | 9.5408 | met on the schematic |
 | average supply current over whole clock periods after trim, plus the bench's bias current | at most 20 | 12.077 | uA | tt | 12.077 | 12.077 | met on the schematic |
-| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.032 | V/V | tt | 20.032 | 20.032 | met on the schematic |
-| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.039 | V/V | ff | 20.023 | 20.039 | met on the schematic |
-| phase margin of the common-mode loop through the CMFB in the amplify phase | at least 60 | 84.407 | deg | ss | 84.407 | 94.044 | met on the schematic |
+| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.031 | V/V | tt | 20.031 | 20.031 | met on the schematic |
+| whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.039 | V/V | ff | 20.022 | 20.039 | met on the schematic |
+| phase margin of the common-mode loop through the CMFB in the amplify phase | at least 60 | 84.003 | deg | ss | 84.003 | 93.722 | met on the schematic |
 | from the supply ramp's end until outp and outn, each, are within 1 mV of their final amplify-phase values; the trim logic starts its search four clock periods (80 us) after reset | at most 80 | 30.5 | us | tt | 30.5 | 30.5 | met on the schematic |
-| stability of the VMA's cross-coupled B pair under mismatch: after an electrode-off overload (inputs to either rail, or +-0.4 V differential) ends, the time until both outputs are within 1 mV of their final amplify-phase values | at most 40 | 39.4 | us | ss sample 5 | 19.4 | 39.4 | met on the schematic |
-| model against transistors on settled output, in % of a 1 V full scale; parameters from block simulations at the same corner | at most 0.5 | 0.090587 | % | ff | 0.064761 | 0.090587 | met on the schematic |
+| stability of the VMA's cross-coupled B pair under mismatch: after an electrode-off overload (inputs to either rail, or +-0.4 V differential) ends, the time until both outputs are within 1 mV of their final amplify-phase values | at most 40 | 19.4 | us | tt sample 1 | 19.4 | 19.4 | met on the schematic |
+| model against transistors on settled output, in % of a 1 V full scale; parameters from block simulations at the same corner | at most 0.5 | 0.088621 | % | ff | 0.06303 | 0.088621 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_setup_slack | at least 0 | 45.342 | ns | tt | 45.342 | 45.342 | met |
 | logic_hold_slack | at least 0 | 0.0752 | ns | tt | 0.0752 | 0.0752 | met |
 | logic_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| noise_stretch | at most 6 | 9.5272 | uVrms | ff | 8.5182 | 9.5272 | missed on the schematic (stretch) |
+| noise_stretch | at most 6 | 9.5408 | uVrms | ff | 8.5245 | 9.5408 | missed on the schematic (stretch) |
 | model, 40 Hz, 10 mVpp differential input | at most -60 | -120.45 | dB | ss | -130.31 | -120.45 | met on the schematic (stretch) |
-| input-referred offset before trim (DAC at mid-scale), reported as the specification asks; it has no limit | no limit | 1213.3 | uV | tt sample 1 | -1791 | 1275.5 | measured on the schematic (stretch) |
-| R9: the frozen amplify-phase network's operating point against the clocked stage's phase-2 end (outp, outn, sp, sn, vcmfb) | at most 1 | 0.15511 | mV | ff | 0.03212 | 0.15511 | met on the schematic |
-| R9: as ol_op_error, for the loop bench | at most 1 | 0.15511 | mV | ff | 0.03212 | 0.15511 | met on the schematic |
-| R9: as ol_op_error, for the noise bench | at most 1 | 0.15511 | mV | ff | 0.03212 | 0.15511 | met on the schematic |
-| output after the trim search in DAC steps, from the search's own first two trials | at least -0.5, at most 0.5 | -0.0013698 | LSB | tt | -0.0013698 | -0.0013698 | met on the schematic |
-| R12: drift of the held amplify-phase output over its last 2 us (leakage into the summing nodes) | at most 1 | 0.0002 | mV | ff | 0.0001 | 0.0002 | met on the schematic |
-| R14: the next stage's held sample minus the settled output 100 ns before phase 2d falls, largest magnitude over two trim periods (the comparator strobes) and one amplify period | at most 1 | 0.1597 | mV | ff | 0.0962 | 0.1597 | met on the schematic |
+| input-referred offset before trim (DAC at mid-scale), reported as the specification asks; it has no limit | no limit | 1213.5 | uV | tt sample 1 | -1790.8 | 1275.8 | measured on the schematic (stretch) |
+| R9: the frozen amplify-phase network's operating point against the clocked stage's phase-2 end (outp, outn, sp, sn, vcmfb) | at most 1 | 0.15531 | mV | ff | 0.031418 | 0.15531 | met on the schematic |
+| R9: as ol_op_error, for the loop bench | at most 1 | 0.15531 | mV | ff | 0.031418 | 0.15531 | met on the schematic |
+| R9: as ol_op_error, for the noise bench | at most 1 | 0.15531 | mV | ff | 0.031418 | 0.15531 | met on the schematic |
+| output after the trim search in DAC steps, from the search's own first two trials | at least -0.5, at most 0.5 | -0.0016479 | LSB | tt | -0.0016479 | -0.0016479 | met on the schematic |
+| R12: drift of the held amplify-phase output over its last 2 us (leakage into the summing nodes) | at most 1 | 0.0001 | mV | tt | 0 | 0.0001 | met on the schematic |
+| R14: the next stage's held sample minus the settled output 100 ns before phase 2d falls, largest magnitude over two trim periods (the comparator strobes) and one amplify period | at most 1 | 0.1662 | mV | ff | 0.0951 | 0.1662 | met on the schematic |
 | R14: comparator strobe pulses after the search is done (the strobe runs only while cal = 1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | R17: the logic raised done after its search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | R17: comparator decisions while cal = 1, one a bit of the 6-bit code | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| R16: the output after start-up against 20 times the applied input, magnitude, within the gain row's 3% | at most 3 | 0.21695 | % | ff | 0.11325 | 0.21695 | met on the schematic |
-| phase 2d's fall to phase 1's rise: the next stage's sampler holds and the outputs are not reset yet, so the comparator decides in it (R14); twice the 30 ns that comparator_decide allows | at least 60 | 72.74 | ns | ff | 72.74 | 140.18 | met on the schematic |
-| strobe's rise to phase 1's rise, the comparator's own time to decide before the outputs reset: the 30 ns that comparator_decide allows and 10 ns for the latch to regenerate fully | at least 40 | 53.23 | ns | ff | 53.23 | 92.43 | met on the schematic |
-| strobe's rise less phase 2d's fall, at the pins (50%): the next stage's sampler opens before the comparator kicks back (R14) | at least 0 | 19.51 | ns | ff | 19.51 | 47.75 | met on the schematic |
+| R16: the output after start-up against 20 times the applied input, magnitude, within the gain row's 3% | at most 3 | 0.21605 | % | ff | 0.1128 | 0.21605 | met on the schematic |
+| phase 2d's fall to phase 1's rise: the next stage's sampler holds and the outputs are not reset yet, so the comparator decides in it (R14); twice the 30 ns that comparator_decide allows | at least 60 | 72.44 | ns | ff | 72.44 | 140.19 | met on the schematic |
+| strobe's rise to phase 1's rise, the comparator's own time to decide before the outputs reset: the 30 ns that comparator_decide allows and 10 ns for the latch to regenerate fully | at least 40 | 52.75 | ns | ff | 52.75 | 92.2 | met on the schematic |
+| strobe's rise less phase 2d's fall, at the pins (50%): the next stage's sampler opens before the comparator kicks back (R14) | at least 0 | 19.69 | ns | ff | 19.69 | 47.99 | met on the schematic |
 | strobe edges while cal = 1 over one phase-2 to phase-1 change: the comparator is clocked during the search | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | strobe excursions above 10% of vdd while cal = 0, over three phase-2 to phase-1 changes: no kickback outside the search, no comparator edge after done (R14) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| strobe's rise to lclk's rise: the logic samples the comparator's decision at least 50 ns after the strobe (architecture) | at least 50 | 91.7 | ns | ff | 91.7 | 165.65 | met on the schematic |
+| strobe's rise to lclk's rise: the logic samples the comparator's decision at least 50 ns after the strobe (architecture) | at least 50 | 91.32 | ns | ff | 91.32 | 165.23 | met on the schematic |
 | non-overlap of phases 1 and 2, each way, every phase line (plain, delayed, complement) at 50%: 50 to 300 ns at every corner (architecture) | at least 50 | 70.58 | ns | ff | 70.58 | 137.04 | met on the schematic |
-| non-overlap of phases 1 and 2, the longer way: 50 to 300 ns at every corner (architecture) | at most 300 | 139.51 | ns | ss | 72.4 | 139.51 | met on the schematic |
+| non-overlap of phases 1 and 2, the longer way: 50 to 300 ns at every corner (architecture) | at most 300 | 139.52 | ns | ss | 72.16 | 139.52 | met on the schematic |
 | phase to delayed phase, the shorter of ph1 to ph1d and ph2 to ph2d: the summing-node switches open before the bottom-plate switches (>= 20 ns, xschem/cells/clkgen.cell) | at least 20 | 36.87 | ns | ff | 36.87 | 63.72 | met on the schematic |
 | edges missing or extra on every output over three periods | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| the clock generator's own supply over one whole period with a strobe, loaded as in the top (switch gates, the comparator, a logic input, 20 fF of wire a line): the architecture's 0.2 uA line for clocks and switches | at most 200 | 124.7 | nA | ff | 83.949 | 124.7 | met on the schematic |
-| strobe to decision at 0.2 mV (10 uV at the stage's input), the worse sign, inputs held as the stage holds its outputs in the gap; half the 60 ns that clkgen_gap and clkgen_decide_window keep | at most 30 | 17.082 | ns | ss | 5.865 | 17.082 | met on the schematic |
+| the clock generator's own supply over one whole period with a strobe, loaded as in the top (switch gates, the comparator, a logic input, 20 fF of wire a line): the architecture's 0.2 uA line for clocks and switches | at most 200 | 127.55 | nA | ff | 86.354 | 127.55 | met on the schematic |
+| strobe to decision at 0.2 mV (10 uV at the stage's input), the worse sign, inputs held as the stage holds its outputs in the gap; half the 60 ns that clkgen_gap and clkgen_decide_window keep | at most 30 | 26.88 | ns | ss | 8.989 | 26.88 | met on the schematic |
 | wrong or missing decisions at +-0.2 mV, +-1 mV and +-0.6 V (beyond the 0.5 V differential full scale) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| sigma of the comparator's input offset under mismatch, each sample's offset found by a binary search to 16 uV: the architecture's 1 mV (50 uV at the stage's input, 3 sigma / 20 in the offset budget) | at most 1 | 0.92061 | mV | tt, sigma of 200 samples | 0.92061 | 0.92061 | met on the schematic |
-| supply current at a 50 kHz strobe (every period deciding, as in the search): the architecture's 0.1 uA line | at most 100 | 26.518 | nA | ff | 18.191 | 26.518 | met on the schematic |
-| input capacitance of each input pin while the stage amplifies (the comparator precharged), at 1 MHz: the architecture's 20 fF line | at most 20 | 55.358 | fF | ss | 52.605 | 55.358 | missed on the schematic |
+| sigma of the comparator's input offset under mismatch at its pins, each sample's offset found by a binary search to 16 uV, at every corner (the input switches make it depend on the corner); the architecture's 1 mV (50 uV at the stage's input, 3 sigma / 20 in the offset budget) | at most 1 | 0.84185 | mV | ss, sigma of 200 samples | 0.80011 | 0.84185 | met on the schematic |
+| supply current at a 50 kHz strobe (every period deciding, as in the search): the architecture's 0.1 uA line | at most 100 | 71.743 | nA | ff | 47.803 | 71.743 | met on the schematic |
+| input capacitance of each input pin while the stage amplifies (clk low: the comparator precharged, its input switches open), at 1 MHz: the architecture's 20 fF line | at most 20 | 12.623 | fF | ss | 10.602 | 12.623 | met on the schematic |
 | the trim DAC's supply with its reference (81 units), the unit set by the bias cell from the 1 uA bench current: the architecture's 0.7 uA line | at most 0.7 | 0.49521 | uA | ff | 0.46127 | 0.49521 | met on the schematic |
 | the DAC's unit current as the bias cell sets it, reported (the trim bench judges its input-referred step) | no limit | 5.9005 | nA | tt | 5.6917 | 6.1159 | measured on the schematic (stretch) |
 | bias cell and trim DAC from vdd, the 1 uA bench current included as the idd row includes it: the architecture's lines bias 3 uA and DAC 0.7 uA | at most 3.7 | 3.109 | uA | ff | 2.9686 | 3.109 | met on the schematic |
-| worst DNL over the 63 steps without mismatch, bench reference: every bit carries its binary weight | at most 0.1 | 0.0011307 | LSB | ff | 0.00097626 | 0.0011307 | met on the schematic |
+| worst DNL over the 63 steps without mismatch, bench reference: every bit carries its binary weight | at most 0.1 | 0.0011308 | LSB | ff | 0.00097627 | 0.0011308 | met on the schematic |
 | worst DNL over the 63 steps under mismatch: the search ends within half the local step, so a step wider by 0.5 LSB adds 0.25 LSB, 90 uV at the plan's 360 uV LSB, within the offset budget's 100 uV for DNL | at most 0.5 | 0.41523 | LSB | tt sample 18 | 0.05154 | 0.41523 | met on the schematic |
 | output step when cal rises, at code 32: the rounding cell's half LSB that makes the search round to the nearest code (R3) | at least -0.55, at most -0.45 | -0.49833 | LSB | ff | -0.50069 | -0.49833 | met on the schematic |
 | on resistance over vcm +- 0.3 V, the worst level (the architecture's 10 kOhm at ss, held at every corner) | at most 10 | 8.4987 | kOhm | ss | 2.1817 | 8.4987 | met on the schematic |
-| off leakage with 0.3 V across, the worst of three placements: R12 puts 20 pA at 0.5% of gain, so 4 pA holds it to 0.1% | at most 4 | 0.13097 | pA | ff | 0.00062884 | 0.13097 | met on the schematic |
+| off leakage with 0.3 V across, the worst of three placements: R12 puts 20 pA at 0.5% of gain, so 4 pA holds it to 0.1% | at most 4 | 0.13097 | pA | ff | 0.00063057 | 0.13097 | met on the schematic |
 
 The drawn cells, each signed off alone on its extracted netlist (`signoff run signoff/NAME.toml`,
 tt, ss and ff, 2026-12-25: SIGNOFF PASS for each, zero DRC errors in the kit's KLayout deck and
@@ -140,8 +141,8 @@ Records beyond CI, committed in doc/ with their generators (runs/), failures too
     make plots       # the datasheet's plots -> doc/plots/ (after make signoff; installs matplotlib in build/venv)
 
 CI (`.ci/run`) builds the netlists, the logic and the layout, runs `make test`, and then
-`signoff run` on each configuration in signoff/. On a clean clone of c8e2b99 with an empty HOME it
-took 23 min 10 s on 8 cores (risvma's spec 1107 s, its faults 244 s), green. ngspice runs with KLU
+`signoff run` on each configuration in signoff/. On a clean clone of 5724902 with an empty HOME it
+took 26 min 21 s on 8 cores (risvma's spec 1309 s, its faults 234 s), green. ngspice runs with KLU
 as its solver there (risvma.toml's [spice] options; the noise bench keeps Sparse).
 
 ## Sign-off

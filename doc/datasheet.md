@@ -195,8 +195,8 @@ each, the CMFB inverting mirror 0.5 uA.
 
 ## Plots
 
-Made by `make plots` (runs/plots.py) from `make signoff` at commit 76d88db (extracted core) and
-the records; each names its run in its corner:
+Made by `make plots` (runs/plots.py) from `signoff run signoff/risvma.toml` in CI on a clean clone
+of 5724902 (extracted core) and the records; each names its run in its corner:
 
 - doc/plots/classab.png: the VMA's differential output current against its input, swept up and
   down, code 32, at ss (the row's corner, the only one the sign-off run simulates; the classab
