@@ -31,7 +31,7 @@ T {M5: latch pmos, 4 um^2 (4.1 mV pair sigma); enters only
 after xp/xn have fallen, so its share is divided further} -160 -425 0 1 0.18 0.18 {}
 T {M6: matched to M5} 160 -425 0 0 0.18 0.18 {}
 T {M7: precharge xp to vdd
-while clk is low} -540 -318 0 1 0.18 0.18 {}
+while clkd is low} -540 -318 0 1 0.18 0.18 {}
 T {M8: precharge xn} 540 -318 0 0 0.18 0.18 {}
 T {M9: precharge dp: no memory of the last
 decision on the pair's drains} -690 -92 0 0 0.18 0.18 {}
@@ -258,7 +258,8 @@ at ff), once the reset has taken the outputs, and with them the gates, back to v
 So the gates start each strobe at the outputs' level and with no memory of the last decision. (With the switches
 opening 9 ns after clkd, the gates kept the kick, 0.57 V above the outputs at ss, and the step at the next strobe
 turned the search's decisions at ss by up to 15 mV: the trim bench left 727 uV.)
-Closing the switches shares the pins' charge with gates held equal: a loss of gain, not an offset (the sign is kept).} -1780 -770 0 0 0.2 0.2 {}
+Closing the switches shares the pins' charge with gates held equal: a loss of gain that keeps the sign of the input
+but refers the latch's own offset to the pins divided by that gain (the reason for the larger pair).} -1780 -770 0 0 0.2 0.2 {}
 T {M23, M24: x = not clk, falling slowly
 (M24 long, 4 um) and rising fast} -1780 -160 0 0 0.18 0.18 {}
 T {M25, M26: clkd = not x: rises

@@ -108,8 +108,8 @@ schematics are in doc/datasheet_rows.md.
 | model against transistors (% of 1 V) | at most 0.5 | 0.076 | 0.065 | 0.091 |
 | THD on the model, 40 Hz 10 mVpp (dB) | below -60 (stretch) | -126.4 | -120.4 | -130.3 |
 | bias cell and DAC with the bench current (uA) | at most 3.7 (own row) | 3.04 | 2.97 | 3.11 |
-| comparator input capacitance (fF), schematic, `signoff sim signoff/risvma.toml comparator --corner tt,ss,ff` after doc/failures.md 38 | at most 20 (own row) | 11.6 | 12.6 | 10.6 |
-| comparator sigma(Vos) at its pins, 200 samples (mV), schematic, `signoff sim ... comparator_vos` after doc/failures.md 38 | at most 1 (own row) | 0.80 | 0.84 | 0.80 |
+| comparator input capacitance (fF), schematic, `signoff sim signoff/risvma.toml comparator --corner tt,ss,ff` at 7a0dbdf | at most 20 (own row) | 11.6 | 12.6 | 10.6 |
+| comparator sigma(Vos) at its pins, 200 samples (mV), schematic, `signoff sim ... comparator_vos --corner tt,ss,ff` at 7a0dbdf | at most 1 (own row) | 0.80 | 0.84 | 0.80 |
 
 The calibration record (doc/calibration.md, `make calibration` at commit 639a8dd): 1,000 seeded
 offsets a corner, drawn from the 30-sample record's mean and sigma, trimmed by the logic

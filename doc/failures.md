@@ -290,14 +290,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     (in the gap after phase 2d, and only while cal = 1); while the stage amplifies each pin sees the
     switches' junctions alone. No port is added: the comparator times its switches and its latch
     from clk with four inverters (xschem/comparator.sch, M23 to M37). Runs: prototype netlists in
-    copies of the signoff run folders of ad26f65 (the comparator and comparator_vos benches, 200
-    seeds, ngspice's "hsa" compatibility as signoff runs it), then `signoff sim
+    copies of the signoff run folders of ad26f65 (the comparator and comparator_vos benches), then
+    `signoff sim
     signoff/risvma.toml comparator comparator_vos trim func clkgen --corner tt,ss,ff` (schematic).
     - First cut, switches 2/0.15 and the latch clocked 1 ns after them: cin_ff 2.2 to 2.6 fF, but
-      sigma(Vos) three times the old one (2.86 against 0.95 mV over 40 samples at tt, the same
-      harness). Cause: the latch's fast currents through each switch's 3 kOhm open a difference on
-      the gates that the pair's own mismatch sets. Switches of 8/0.15 brought it to 1.27 mV; 16/0.15
-      no lower (1.28 mV).
+      sigma(Vos) three times the old one (2.86 against 0.95 mV over 40 samples at tt). Cause: the
+      latch's fast currents through each switch's 3 kOhm open a difference on the gates that the
+      pair's own mismatch sets. Switches of 8/0.15 brought it to 1.27 mV; 16/0.15 no lower
+      (1.28 mV). These four figures come from the copies run with ngspice's default compatibility,
+      not the "hsa" mode that signoff selects, so they compare only with each other; the
+      200-sample figures below are under "hsa", as signoff runs them.
     - The rest is charge sharing: the gates, held equal between strobes, take part of each pin's
       charge when the switches close (about 0.4 pF at the stage's output), a loss of gain that the
       offset at the pins pays for. Fix: the pair at 96 um^2 (48/2, against 16/2), the latch nmos at
