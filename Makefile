@@ -31,6 +31,7 @@ help:
 	@echo "make crossings every bench at the crossings of the ranges -> doc/crossings.md (not in CI)"
 	@echo "make calibration  1,000 seeded offsets a corner through the model and the logic -> doc/calibration.md (not in CI)"
 	@echo "make thd       the model's THD, 16 periods, five amplitudes -> doc/thd.md (not in CI)"
+	@echo "make noise     the noise bench's parts and the noise by device group at tt and ff -> doc/noise.md (not in CI)"
 
 tools:
 	@for t in xschem ngspice iverilog vvp yosys magic signoff $(PY); do \

@@ -61,16 +61,53 @@ XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 * bench-only DC paths (noiseless): each floating node is pulled through a large resistor towards
 * the voltage that charge conservation gives it (a controlled source that loads nothing), so the DC
 * point is the clocked one and the outputs carry no DC load (the open-loop gain stays the VMA's).
-* sp: (Cs v(bp) + Cf (v(outn) - cm1d)) / (Cs + Cf); vcmfb: vbn + kcm (output CM - vcm - cm1d),
-* where cm1d is the output CM's distance from vcm at the end of phase 1 (the reset switches carry
-* the VMA's current, so the outputs sit a few mV off vcm when Cf and the sense caps take their
-* charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets it in phase 2 (phase2_op.inc sets cm1d
-* and kcm from the clocked transient's own phase-1 end and its phase-1 to phase-2 step; without
-* cm1d the frozen outputs sat 1.4 mV off the clocked ones at ss). The resistors' corners lie a
-* decade or more below the loop's crossover.
-Etp f_tp 0 vol='(20*v(f_bp) + v(f_outn) - {cm1d})/21'
-Etn f_tn 0 vol='(20*v(f_bn) + v(f_outp) - {cm1d})/21'
+* sp: (cs v(bp) + cf (v(outn) - cm1d) + cp v(vcm)) / (cs + cf + cp), with the circuit's own
+* capacitances (review R25): cs and cf, the charge-storing input and feedback capacitances, and cp,
+* the rest of the summing node's capacitance (the array's top-plate parasitic, the VMA's gates, the
+* reset switch, wiring), which phase2_op.inc measures and sets as the weights cws = cs/csum,
+* cwf = cf/csum and cwp = cp/csum. A resistor from that source then gives the summing node, at
+* every frequency, the transfer the capacitors give it, so the in-band noise gain is the circuit's
+* csum/cf, not a typed one: a larger input pair (more cp) moves it. Until phase2_op.inc measures
+* them, the weights hold the summing nodes at their Cs bottom plates (cws = 1).
+* vcmfb: vbn + kcm (output CM - vcm - cm1d), where cm1d is the output CM's distance from vcm at the
+* end of phase 1 (the reset switches carry the VMA's current, so the outputs sit a few mV off vcm
+* when Cf and the sense caps take their charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets
+* it in phase 2 (phase2_op.inc sets cm1d and kcm from the clocked transient's own phase-1 end and
+* its phase-1 to phase-2 step; without cm1d the frozen outputs sat 1.4 mV off the clocked ones at
+* ss). The resistors' corners lie a decade or more below the loop's crossover.
+.param cws=1 cwf=0 cwp=0
+Etp f_tp 0 vol='{cws}*v(f_bp) + {cwf}*(v(f_outn) - {cm1d}) + {cwp}*v(vcm)'
+Etn f_tn 0 vol='{cws}*v(f_bn) + {cwf}*(v(f_outp) - {cm1d}) + {cwp}*v(vcm)'
 Rdsp f_tp f_sp 10Meg noisy=0
 Rdsn f_tn f_sn 10Meg noisy=0
 Etc f_tc 0 vol='v(f_vbn) + {kcm}*(0.5*(v(f_outp) + v(f_outn)) - v(vcm) - {cm1d})'
 Rdc f_tc f_vcmfb 30Meg noisy=0
+* Measuring the capacitances (bench only; phase2_op.inc runs it once, at 10 kHz):
+* - m_*: a copy of the gain capacitors with every port held by a source: cs is the charge that the
+*   Cs bottom plates, driven in antiphase, put on the held summing node (the capacitance that
+*   stores the signal, without its bottom-plate parasitic), cf the same from the Cf plates (as
+*   benches/blocks/gaincaps_ratio.sp reads them); m_cl a copy of the next stage's sampler MIM, cl.
+* - csum, the frozen network's whole summing-node capacitance: a differential AC current amj into
+*   f_sp and f_sn with the outputs shorted by Rmsh (rmsh set to 1 mOhm for that analysis alone, so
+*   Cf's far plate is held as the others are), read from the imaginary part of the admittance
+*   (the DC paths' 10 MOhm add a real part only).
+.param rmsh=1e15 amj=0
+Rmsh f_outp f_outn {rmsh} noisy=0
+Imjp 0 f_sp AC {amj}
+Imjn 0 f_sn AC {amj} 180
+Vmsp m_sp 0 {vcm}
+Vmsn m_sn 0 {vcm}
+Vmbp m_bp 0 {vcm} AC 0.5
+Vmbn m_bn 0 {vcm} AC 0.5 180
+Vmfp m_fp 0 {vcm}
+Vmfn m_fn 0 {vcm}
+Xmcap m_bp m_sp m_fp m_bn m_sn m_fn 0 gaincaps
+Vmsq m_sq 0 {vcm}
+Vmsr m_sr 0 {vcm}
+Vmbq m_bq 0 {vcm}
+Vmbr m_br 0 {vcm}
+Vmfq m_fq 0 {vcm} AC 0.5
+Vmfr m_fr 0 {vcm} AC 0.5 180
+Xmcaf m_bq m_sq m_fq m_br m_sr m_fr 0 gaincaps
+Vmcl m_cl 0 {vcm} AC 1
+XmCL m_cl 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1

@@ -24,8 +24,8 @@
 #     source/drain nets over and below it; via1 where a strip or stub meets its net's track;
 #   metal3 vertical: one line a net in the side channels, joining that net's tracks in every row
 #     (via2); side-1 nets in the west channel, their side-2 twins at the mirrored place in the east
-#     channel, so outp and outn (and every pair of side nets) are routed alike. Common nets sit in
-#     the channels too. Every port is labelled on its metal3 line.
+#     channel, so outp and outn (and every pair of side nets) are routed alike. Common nets have a
+#     line in both channels at the same place. Every port is labelled on its metal3 line.
 # A dummy is a unit whose gate, source and drain are all on the rail (shorted, dropped by LVS).
 
 if {[file exists vma.mag]} { error "vma.mag exists: delete it, or load reads it" }
@@ -38,8 +38,8 @@ box values 0 0 0 0
 set types {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
            p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
 set devices {
-    MN1   nl 5   1  8  2  inp   gb1   tn
-    MN2   nl 5   1  8  2  inn   gb2   tn
+    MN1   nl 5   1  16 4  inp   gb1   tn
+    MN2   nl 5   1  16 4  inn   gb2   tn
     MK1   nl 5   1  4  2  vcn   outp  dn1
     MK2   nl 5   1  4  2  vcn   outn  dn2
     MTN1  n  2   4  1  1  itn   tn    vss
@@ -59,8 +59,8 @@ set devices {
     MPIM2 n  0.5 8  1  1  itn   gb2   vss
     MO1   n  20  4  2  2  trimp dn1   vss
     MO2   n  20  4  2  2  trimn dn2   vss
-    MP1   pl 5   1  8  2  inp   trimp tp
-    MP2   pl 5   1  8  2  inn   trimn tp
+    MP1   pl 5   1  16 4  inp   trimp tp
+    MP2   pl 5   1  16 4  inn   trimn tp
     MPK1  pl 5   1  8  4  vcp   outp  dp1
     MPK2  pl 5   1  8  4  vcp   outn  dp2
     MTP1  p  4   4  1  1  itp   tp    vdd
@@ -71,23 +71,24 @@ set devices {
     MIM1S p  4   16 1  1  itp   im1   vdd
     MIM2  p  4   16 1  1  itp   trimn im2
     MIM2S p  4   16 1  1  itp   im2   vdd
-    MPA1  p  2   1  10 5  gb1   gb1   cb1
-    MPA2  p  2   1  10 5  gb2   gb2   cb2
-    MPB1  p  2   1  10 5  gb2   cb1   vdd
-    MPB2  p  2   1  10 5  gb1   cb2   vdd
-    MPC   p  2   1  2  2  vbcp  cb1   cb2
-    MPLA  p  2   1  5  5  vbcp  vbcp  lb1
-    MPLC  p  2   1  1  1  vbcp  lb1   lb2
-    MPLB  p  2   1  5  5  vbcp  lb2   vdd
-    MPO1  p  2   1  5  5  gb1   dp1   vdd
-    MPO2  p  2   1  5  5  gb2   dp2   vdd
+    MPA1  p  2   2  20 10 gb1   gb1   cb1
+    MPA2  p  2   2  20 10 gb2   gb2   cb2
+    MPB1  p  2   2  20 10 gb2   cb1   vdd
+    MPB2  p  2   2  20 10 gb1   cb2   vdd
+    MPC   p  2   2  4  4  vbcp  cb1   cb2
+    MPLA  p  2   2  10 10 vbcp  vbcp  lb1
+    MPLC  p  2   2  2  2  vbcp  lb1   lb2
+    MPLB  p  2   2  10 10 vbcp  lb2   vdd
+    MPO1  p  2   2  10 10 gb1   dp1   vdd
+    MPO2  p  2   2  10 10 gb2   dp2   vdd
 }
 
 # ---- the rows, south to north: name, dummy (type w l), units west to east ("D" a dummy).
 # In the bias rows a dummy only evens the two halves' widths, so that side 1's and side 2's
 # devices (MPIM1/2, MIM1/2) sit at mirrored places.
 # A and B pairs in the current amplifiers: each device's two units at mirrored places, so every
-# device's centroid is the row's centre; the input pairs A B B A over B A A B.
+# device's centroid is the row's centre; the input pairs A B B A over B A A B. Sizes follow
+# xschem/vma.sch: the PMOS current amplifier and its load at L = 2 (R26), the pairs 16 fingers.
 set rows {
     nca   {n 20 4} {D MA1 MA2 MB1 MB2 MO1 MC MO2 MB2 MB1 MA2 MA1 D}
     nbias {n 2 4}  {MPIM1 D MTN1 MCS MLA MLC MLB MPLS MCD MTN2 MPIM2}
@@ -96,16 +97,20 @@ set rows {
     pin_a {pl 5 1} {D MPK1 MP1 MP2 MP2 MP1 MPK2 D}
     pin_b {pl 5 1} {D MPK1 MP2 MP1 MP1 MP2 MPK2 D}
     pbias {p 4 4}  {D MIM1S MIM1 MTP1 MLS MPLA MPLC MPLB MCF MTP2 MIM2 MIM2S}
-    pca   {p 2 1}  {D MPA1 MPA2 MPB1 MPB2 MPO1 MPC MPO2 MPB2 MPB1 MPA2 MPA1 D}
+    pca   {p 2 2}  {D MPA1 MPA2 MPB1 MPB2 MPO1 MPC MPO2 MPB2 MPB1 MPA2 MPA1 D}
 }
 
-# ---- the channels: metal3 line places, from the outside in. Side-1 nets west, their twins east
-# at the mirrored place; the rails take the innermost place on both sides (vss in the NMOS half,
-# vdd in the PMOS half, one above the other).
+# ---- the channels: metal3 line places, from the cell outwards. Side-1 nets west, their twins east
+# at the mirrored place; every common net (cascode and tail biases, tails, the CMFB nets) has a
+# line at the same place on both sides, so that inp and inn (and every pair of twins) see the
+# same neighbours and cross the same tracks (R27: with the common nets on one side each, inp saw
+# vcn and inn saw vcp, 10.8 fF apart; the vma_symcap row of signoff/vma.toml reads the extracted
+# netlist). The rails take the outermost place on both sides (vss in the NMOS half, vdd in the
+# PMOS half, one above the other).
 # The inputs are the summing nodes: no line that carries the output runs beside them (a few fF
 # from outp to inp would act against the 300 fF Cf), so quiet bias lines stand between.
-set west {inp vcn itn trimp gb1 dn1 dp1 outp tn tcm vbcn rail}
-set east {inn vcp itp trimn gb2 dn2 dp2 outn tp vcmfb vbcp rail}
+set west {inp vcn vcp itn itp trimp gb1 dn1 dp1 outp tn tp tcm vcmfb vbcn vbcp rail}
+set east {inn vcn vcp itn itp trimn gb2 dn2 dp2 outn tn tp tcm vcmfb vbcn vbcp rail}
 # twins: each side-2 net and its side-1 net
 set twin {outn outp inn inp trimn trimp gb2 gb1 ca2 ca1 cb2 cb1 dn2 dn1 dp2 dp1 im2 im1}
 # ports in the schematic's order
@@ -221,6 +226,7 @@ set xring [g5 [expr {$halfw + 0.9}]]
 set sdorder {dn1 dp1 im1 la1 lb1 lb2 la2 im2 dp2 dn2 tn tp tcm vbcn vbcp vcn vcp itn itp vcmfb
              ca1 cb1 gb1 trimp trimn gb2 cb2 ca2 vss vdd outp outn}
 set gorder {inp inn trimp trimn gb1 gb2 vbcn vbcp tcm vcmfb itn itp vcn vcp vss vdd}
+set swaprows {nin_b pin_b}   ;# rows whose inp and inn gate tracks swap places (R27)
 set k 0
 foreach n $west { set slotx(w,$n) [g5 [expr {-$xring - 1.8 - $k * $cpitch}]]; incr k }
 set k 0
@@ -256,6 +262,13 @@ foreach {rname dummy units} $rows {
     }
     set sdnets [lsort -command {apply {{a b} {global sdorder; expr {[lsearch $sdorder $a] - [lsearch $sdorder $b]}}}} $sdnets]
     set gnets [lsort -command {apply {{a b} {global gorder; expr {[lsearch $gorder $a] - [lsearch $gorder $b]}}}} $gnets]
+    # R27: the input pairs' second rows take inn's gate track nearest the row and inp's next,
+    # the first rows the reverse, as the devices alternate (A B B A / B A A B): each input then
+    # faces the row and the cascode line beside the pair's tracks in as many rows as its twin
+    if {[lsearch $swaprows $rname] >= 0} {
+        set ip [lsearch $gnets inp]; set in [lsearch $gnets inn]
+        if {$ip >= 0 && $in >= 0} { set gnets [lreplace [lreplace $gnets $ip $ip inn] $in $in inp] }
+    }
     set wmax 0
     foreach u $list { if {[lindex $u 2] > $wmax} { set wmax [lindex $u 2] } }
     set gt [dict get $gtp $t]

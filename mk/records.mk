@@ -6,10 +6,12 @@
 # calibration: 1,000 seeded offsets a corner through the model and the logic, at each corner's
 #           parameters from the model's command bench -> doc/calibration.md (runs/calibration.py)
 # thd:      the model's THD over a longer record and an amplitude sweep -> doc/thd.md (runs/thd.py)
+# noise:    the noise bench at tt and ff with its parts and the in-band noise by device group, at
+#           codes 32 and 0 -> doc/noise.md (runs/noise.py; about 2 minutes)
 PY   ?= python3
 JOBS ?= 6
 
-.PHONY: mismatch attribution calibration thd datasheet
+.PHONY: mismatch attribution calibration thd datasheet noise
 mismatch: netlists rtl
 	$(PY) runs/mismatch.py $(JOBS)
 
@@ -21,6 +23,9 @@ calibration: netlists rtl layout
 
 thd: netlists layout
 	$(PY) runs/thd.py $(JOBS)
+
+noise: netlists layout
+	$(PY) runs/noise.py 2
 
 # plots: the datasheet's PNGs (runs/plots.py -> doc/plots/) from the last `make signoff` run and the
 # committed records; matplotlib is installed into build/venv, pinned.

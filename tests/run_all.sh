@@ -23,6 +23,12 @@ check model bash tests/model/run.sh
 # the model bench's measurement code (benches/model/fit.py): known answers, garbled input
 check model_fit python3 -m unittest tests/model/test_fit.py
 
+# the noise bench's 1/f split and per-device sums (benches/noise_parts.py): known answers, garbled input
+check noise_parts python3 -m unittest tests/noise/test_noise_parts.py
+
+# the extracted VMA's twin-net capacitance comparison (benches/blocks/vma_symcap.py)
+check vma_symcap python3 -m unittest tests/blocks/test_vma_symcap.py
+
 # the two typed-out arrays are committed with their generators: they must equal a fresh run
 gen_fresh() {
   local t; t=$(mktemp -d)

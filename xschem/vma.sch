@@ -7,30 +7,36 @@ E {}
 T {vma: xschem schematic, placed and wired (not generated: edit it in xschem); Type-I variable-mirror amplifier (Fig. 3(a) with the smoother of Fig. 3(d)) on SKY130 1.8 V devices in weak inversion} -1480 -330 0 0 0.5 0.5 {}
 T {MPB1: B = A, cross-coupled} -1140 395 0 1 0.2 0.2 {}
 T {MPB2: B, side 2} 1140 395 0 0 0.2 0.2 {}
-T {MPA1: A (diode): regular Vt, L=1 (R18: as
-lvt at L=0.5 the PMOS current amplifier made
-40% of the offset variance; regular matches
-1.9x better for the area); sits about 0.7 V
-below vdd at ss, still leaving the NMOS pair
-drain headroom} -830 520 0 0 0.2 0.2 {}
+T {MPA1: A (diode): regular Vt (R18: as lvt
+at L=0.5 the PMOS current amplifier made 40%
+of the offset variance; regular matches 1.9x
+better for the area); 40/2 in 2 um fingers:
+four times the area of 20/1 at the same W/L
+(R26: A, B, C, D carried 6.1 of 8.5 uV of 1/f
+at ff; 3.4 uV now), the mirror pole still far
+(pm 82.9 deg at ff); sits about 0.7 V below
+vdd at ss, leaving the NMOS pair headroom} -830 520 0 0 0.2 0.2 {}
 T {MPA2: A, side 2} 830 520 0 1 0.2 0.2 {}
 T {MPO1: D = A/2, drives outp
-(regular Vt, L=1 with A: R18)} -1570 515 0 1 0.2 0.2 {}
+(regular Vt, L=2 with A: R18, R26)} -1570 515 0 1 0.2 0.2 {}
 T {MPO2: D, drives outn} 1570 515 0 0 0.2 0.2 {}
 T {MPK1: cascode, L=1 for output
 resistance (R8)} -1570 635 0 1 0.2 0.2 {}
 T {MPK2: cascode} 1570 635 0 0 0.2 0.2 {}
 T {MN1: lvt NMOS pair, weak inversion for
-gm/Id; WL=40: the pair made 28% of the
-offset variance at WL=20 (R18)} -1080 875 0 1 0.2 0.2 {}
+gm/Id; WL=80 (R26: 3.3 of 8.5 uV of 1/f
+at ff at WL=40; its gates add about
+0.1 pF to the summing node); the pair
+made 28% of the offset variance at
+WL=20 (R18)} -1080 875 0 1 0.2 0.2 {}
 T {MN2: matched to MN1} 1080 875 0 0 0.2 0.2 {}
 T {MPIM1: smoother: I_min = 0.125 uA from
 input 1 (W/L = unit/8)} -530 875 0 0 0.2 0.2 {}
 T {MPIM2: smoother, input 2} 530 875 0 1 0.2 0.2 {}
 T {MP1: lvt: 0.47 V source-gate at 1 uA
-leaves headroom at ss (R7); WL=40: the
-pair made 19% of the offset variance at
-WL=20 (R18)} -1080 1455 0 1 0.2 0.2 {}
+leaves headroom at ss (R7); WL=80 (R26,
+with MN1); the pair made 19% of the
+offset variance at WL=20 (R18)} -1080 1455 0 1 0.2 0.2 {}
 T {MP2: matched to MP1} 1080 1455 0 0 0.2 0.2 {}
 T {MIM1S: series half of the I_min source} -530 1505 0 0 0.2 0.2 {}
 T {MIM2S: series half} 530 1505 0 1 0.2 0.2 {}
@@ -71,7 +77,7 @@ T {MTP1: PMOS tail, unit source 1 uA,
 L=4 for output resistance and
 matching} -190 1435 0 1 0.2 0.2 {}
 T {MTP2: second unit: PMOS tail 2 uA} 190 1435 0 0 0.2 0.2 {}
-T {MPC: C = D/2.5 (k_AB = 3.5), in 2 um fingers
+T {MPC: C = D/2.5 (k_AB = 3.5), in 2 um fingers at L=2
 like A, B, D: narrow PMOS do not scale with W} -80 360 0 1 0.2 0.2 {}
 T {MPLB: composite load B/2} 150 60 0 0 0.2 0.2 {}
 T {MPLC: composite load C/2} 150 160 0 0 0.2 0.2 {}
@@ -96,8 +102,8 @@ in weak inversion. Currents at typical with the bias cell fed 1 uA: each input p
 current-amplifier input, output branches 1.125 uA each, composite loads 1 uA each, CMFB inverting mirror 0.5 uA: about 11 uA in all. Sizes: A = B
 (rule (18)), D = AB/(A+B) = A/2 is the output device, C = D/4.2 (by W/L) so that k_AB = 1 + D/C = 5.2 in weak inversion (eq. (6)), less in moderate
 inversion; the NMOS composite load is A/2, C/2, B/2 at I_tail/2, the same current density as a current amplifier at its peak (review finding R11). The
-PMOS side is built of 2 um fingers (narrow PMOS carry far more than W says): C = 2, A = B = 10, D = 5 fingers, k_AB = 3.5, and its composite load is
-A/2, C/2, B/2 at I_tail/2. Drawn by layout/vma.tcl: nf= is each device's finger count as drawn, so the junction areas follow the layout; the wiring's
+PMOS side is built of 2 um fingers at L = 2 (narrow PMOS carry far more than W says): C = 4, A = B = 20, D = 10 fingers, k_AB = 3.5, and its composite
+load is A/2, C/2, B/2 at I_tail/2; A, B, C, D and the load have four times the area of the first cut's L = 1 for their 1/f noise (R26). Drawn by layout/vma.tcl: nf= is each device's finger count as drawn, so the junction areas follow the layout; the wiring's
 capacitance comes from the extracted layout, so the cell carries no estimated wire loads.} -1480 -250 0 0 0.25 0.25 {}
 T {PMOS Type-I current amplifier} -900 40 0 0 0.4 0.4 {}
 T {B (MPB) cross-coupled, A (MPA) diodes, C (MPC) between the B drains;
@@ -133,12 +139,12 @@ C {iopin.sym} -1120 1580 0 1 {name=p12 lab=trimp}
 C {iopin.sym} 1120 1580 0 0 {name=p13 lab=trimn}
 C {iopin.sym} -1480 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1480 2600 0 1 {name=p2 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -960 420 0 1 {name=MPB1 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 540 0 0 {name=MPA1 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1400 540 0 1 {name=MPO1 L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -960 420 0 1 {name=MPB1 L=2 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 540 0 0 {name=MPA1 L=2 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 540 0 1 {name=MPO1 L=2 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 660 0 1 {name=MPK1 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 900 0 0 {name=MN1 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 1480 0 0 {name=MP1 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 900 0 0 {name=MN1 L=1 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 1480 0 0 {name=MP1 L=1 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -700 900 0 0 {name=MPIM1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 950 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -740 900 0 0 {name=l2 sig_type=std_logic lab=itn}
@@ -163,13 +169,13 @@ C {lab_pin.sym} -1080 2160 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1520 2040 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1520 1920 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 1520 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 960 420 0 0 {name=MPB2 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 540 0 1 {name=MPA2 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 540 0 0 {name=MPO2 L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 420 0 0 {name=MPB2 L=2 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 540 0 1 {name=MPA2 L=2 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 540 0 0 {name=MPO2 L=2 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 660 0 0 {name=MPK2 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 660 0 0 {name=l18 sig_type=std_logic lab=vcp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 1 {name=MN2 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1480 0 1 {name=MP2 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 1 {name=MN2 L=1 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1480 0 1 {name=MP2 L=1 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 1 {name=MPIM2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 950 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 900 0 1 {name=l20 sig_type=std_logic lab=itn}
@@ -218,13 +224,13 @@ C {lab_pin.sym} 180 1310 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 1360 0 1 {name=l50 sig_type=std_logic lab=itp}
 C {lab_pin.sym} -80 1360 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 1360 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -20 80 0 0 {name=MPLB L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -20 180 0 0 {name=MPLC L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -20 280 0 0 {name=MPLA L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 80 0 0 {name=MPLB L=2 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 180 0 0 {name=MPLC L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 280 0 0 {name=MPLA L=2 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 180 390 0 0 {name=MPLS L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 440 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 390 0 0 {name=l54 sig_type=std_logic lab=itn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 430 1 0 {name=MPC L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 430 1 0 {name=MPC L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 80 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 180 0 1 {name=l57 sig_type=std_logic lab=vdd}

@@ -20,7 +20,8 @@ tests/model/test_fit.py):
             fc (the loop bench's ratio), C_LEFF = beta GM/(2 pi fc), so that tau = 1/(2 pi fc)
   dac       the frozen network as above, with its DC output at each of the 64 codes (cal low,
             zero input; the code's sources altered in place, no reset), which gives VOS,
-            LSB and DNL at the amplifier's input (through the DC paths' noise gain of 21), with
+            LSB and DNL at the amplifier's input (through the DC paths' noise gain ng_dc, which
+            the deck measures and prints), with
             the output difference that phase 1 leaves at each code (the clocked stage beside the
             frozen network, in phase 1 at DC), which the feedback capacitors carry into phase 2,
             referred to the input through the noise gain 1 + (CS + CP)/CF
@@ -113,14 +114,11 @@ def frozen(title, extra, control):
     return "\n".join(lines) + "\n"
 
 
-def frozen_dc_noise_gain():
-    """The noise gain that phase2.inc's DC paths give the frozen network: the divisor of its Etp
-    source (summing node = (G v(f_bp) + v(f_outn) - cm1d)/(G + 1)), read from the file."""
-    text = (ROOT / "benches" / "phase2.inc").read_text()
-    m = re.search(r"^Etp f_tp 0 vol='\((\d+)\*v\(f_bp\) \+ v\(f_outn\) - \{cm1d\}\)/(\d+)'", text, re.M)
-    if not m or int(m.group(2)) != int(m.group(1)) + 1:
-        fail("benches/phase2.inc: its Etp DC path is not (G v(f_bp) + v(f_outn) - cm1d)/(G + 1)")
-    return float(m.group(2))
+def frozen_dc_noise_gain(log):
+    """The noise gain that the frozen network's DC paths give it: phase2_op.inc builds them from
+    the capacitances it measures (summing node = (cs v(f_bp) + cf (v(f_outn) - cm1d) + cp v(vcm))
+    / csum) and prints ng_dc = csum/cf, read here from that deck's log."""
+    return fit.need(fit.figures(log), ["ng_dc"], "dac")[0]
 
 
 class DeckFailed(Exception):
@@ -413,13 +411,13 @@ def block_parameters(logs, with_dac):
         if [int(r[0]) for r in dac] != list(range(64)):
             fail("dac: the DAC's codes are not 0 to 63 in order")
         # At DC the frozen network's summing nodes follow its DC paths, which carry the output
-        # to them as a noise gain of 21 (phase2.inc: Etp = (20 v(f_bp) + v(f_outn) - cm1d)/21),
-        # not the stage's 1 + (CS + CP)/CF: the trim is referred to the input through that 21.
+        # to them through the noise gain that the deck measured and printed (ng_dc = csum/cf,
+        # phase2_op.inc): the trim is referred to the input through that figure.
         # The clocked stage beside it sits in phase 1 at the same code (the clock is high at
         # t = 0): its outputs, reset through switches that carry the trimmed output currents, are
         # left apart by a few mV, which the feedback capacitors carry into phase 2.
         ng = 1.0 + (cs + cp) / cf
-        vos, lsb, dnl = fit.dac_steps([r[1] for r in dac], frozen_dc_noise_gain(),
+        vos, lsb, dnl = fit.dac_steps([r[1] for r in dac], frozen_dc_noise_gain(logs["dac"]),
                                       [r[2] for r in dac], ng)
         notes.append("phase 1's output difference at codes 0, 32, 63 (mV): " + ", ".join(
             f"{dac[c][2] * 1e3:+.3f}" for c in (0, 32, 63)))
