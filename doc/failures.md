@@ -331,3 +331,84 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     The first clean-clone CI after this change (41fd45d) still ran comparator_sigma_vos at tt alone:
     signoff runs a row's mismatch samples at the corners that the row names, and at tt when it names
     none. The row names tt, ss and ff since.
+
+## The noise estimate and the normal mode's margin (R25 to R27)
+
+57. **The noise estimate's split was wrong (R25).** The frozen amplify-phase network's summing
+    nodes followed DC paths typed as (20 v(bp) + v(outn))/21, so below about 2 kHz (10 MOhm against
+    the summing node's 7 pF) its noise gain was 21 whatever the circuit's capacitances: a larger
+    input pair could not move the in-band figure. The kT/C part was 4kT/Cs with Cs read from the
+    input current (6.73 pF at tt: the bottom-plate parasitic included), which counted the phase-2
+    input switches twice (they are in the .noise run too) and left out the next stage's sampler.
+    Fix: phase2_op.inc measures cs and cf on a copy of the gain capacitors (the charge-storing
+    capacitances, as benches/blocks/gaincaps_ratio.sp reads them) and the frozen summing node's whole
+    capacitance csum at 10 kHz with the outputs shorted, and builds the DC paths with the weights
+    cs/csum, cf/csum and cp/csum, so the noise gain is csum/cf at every frequency below the loop's
+    crossover; the noise bench splits its continuous-time part into 1/f and thermal from ngspice's
+    per-generator integrated noise (benches/noise_parts.py), takes the folded part from the thermal
+    noise above the band only, the reset as 2kT csum/cs^2 and the sampler as 2kT/cl over gcl^2.
+    Figures (`signoff sim signoff/risvma.toml noise`, extracted core at 16834c6, the design before
+    the next entry): tt 8.91 uVrms before (continuous-time 7.56, folded 2.74, kT/C 3.84), 8.95
+    after (1/f 7.71 at code 32 and 8.03 at code 0, thermal 0.57, folded 2.55, reset 2.94, sampler
+    0.35, noise gain 22.4); ff 9.54 before, 9.58 after (1/f 8.11 and 8.45, folded 2.94, reset 3.36,
+    sampler 0.40). The ss corner was not run on that design with the new bench. doc/noise.md holds
+    the attribution by device group at tt and ff (`make noise`).
+58. **Margin in the normal mode (R26): the PMOS current amplifier carried 6.1 of the 8.5 uV of 1/f
+    at ff** (A, B, C, D, 20/1 and 10/1 in 2 um fingers; the NMOS pair 3.3, the NMOS current
+    amplifier 3.4, the PMOS pair 2.1, code 0; doc/noise.md's table at 16834c6 was read from the
+    run folder). Steps, each on the schematic VMA at ff (`signoff sim` on a copy of
+    signoff/risvma.toml without the VMA's layout key):
+    - the PMOS current amplifier and its composite load at four times the area, W and L doubled
+      (40/2, 20/2, 8/2 in 2 um fingers: the same W/L, so the same current density and k_AB):
+      8.11 uVrms, PMOS current amplifier 3.4 uV; pm 81.4 deg (85.4 before); classab peak_ratio 8.10
+      at ss;
+    - with it, the PMOS current amplifier at nine times the area (60/3) in place of four: 7.75 uVrms,
+      pm 75.0 deg: less gained for more pole;
+    - four times the area and both input pairs at twice theirs (W 40 -> 80 at L = 1; their gates add
+      about 0.3 pF to the summing node, noise gain 22.6 -> 23.6 at ff): 7.62 uVrms, pm 82.9 deg,
+      settle 4.09 us at ss and 2.92 at ff; classab peak_ratio 7.10 and 6.85 at the slow-NMOS
+      crossings sf_1v62_0c and sf_1v62_70c (schematic; the crossings record at 180edac read at
+      least 6.78 over its eight crossings).
+    Kept: the last. layout/vma.tcl draws it (the cell grows from 15461 to 31730 um^2, DRC and LVS
+    clean). Extracted core (`signoff sim signoff/risvma.toml noise --corner tt,ss,ff`): 7.11 (tt),
+    6.72 (ss), 7.70 uVrms (ff) against the 8 uV aim at ff; 1/f 5.74 (code 32) and 6.18 (code 0),
+    folded 2.96, reset 3.43, sampler 0.40 at ff.
+59. **inp and inn saw different nets (R27).** Every pair row stacked its gate tracks inp, inn,
+    cascode, and each common net (vcn, vcp, the tails' and CMFB nets) had its channel line on one
+    side only: the extracted inp saw vcn and inn saw vcp, 10.8 fF apart per net (50.7 against
+    56.3 fF in all). Fix: the second row of each pair swaps the two input tracks, and every common
+    net has a channel line at the same place on both sides. The extracted inp and inn now see each
+    net within 0.09 fF of each other, outp and outn within 0.02 fF (108.9 and 108.7 fF in all with
+    the larger pairs); own rows input_pair_caps and output_pair_caps in signoff/vma.toml
+    (benches/blocks/vma_symcap.py, which reads 10.8 and 1.3 fF on the layout before). The inner
+    twins (gb, ca, cb, dp, trim nodes) still differ by up to 23 fF per net: their devices' unit
+    placement is R30's, not yet drawn.
+60. **The stretch row of 6 uVrms in the normal mode: three attempts, all missed (R26).** Each at ff,
+    where the noise is highest; the schematic runs use copies of signoff/risvma.toml whose VMA
+    (and, for the third, gain capacitors) come from variant netlists (`signoff sim FILE noise
+    --corner ff`; not committed: each is the committed netlist with the sizes named).
+    1. The sizing of entry 58 (PMOS current amplifier and its load at four times the area, both
+       pairs at twice): 7.70 uVrms on the extracted core (`signoff sim signoff/risvma.toml noise
+       --corner ff`); cost: the VMA cell twice as large (31730 um^2), 0.3 pF more on each summing
+       node, pm 81.9 deg at ff (85.4 before).
+    2. With it, the NMOS current amplifier and its composite load at L = 8 (W doubled: four times
+       the area, the same W/L): 7.04 uVrms against 7.57 for the same netlists at L = 4 (both with
+       the schematic VMA and gain capacitors); 1/f at code 0 5.27 against 5.98 uV. Cost: settle 5.73
+       us at ff (the mirror pole of the NMOS A node falls fourfold), and 1280 um^2 more of NMOS.
+    3. With entry 58's sizing, Cs and Cf doubled at the same ratio (units of 300 um^2, 17.325 um
+       square): 6.77 uVrms against 7.57 (schematic VMA and gain capacitors); reset 3.46 -> 2.40,
+       folded 3.01 -> 2.57 (the loop's bandwidth halves), 1/f 5.98 -> 5.74 at code 0 (the noise
+       gain falls from 22.8 to 21.9 as cp becomes a smaller share). Cost: the array's 23000 um^2
+       doubled, twice the capacitance to charge (settle 2.65 us at ff in this run).
+    Why area alone does not reach it: at ff the sampled parts of this reset-type stage, folded
+    wideband thermal 2.96, reset 3.43 and sampler 0.40 uV, are 4.55 uV together before any 1/f;
+    6 uV then leaves 3.9 uV for the whole continuous-time part, where the extracted core has
+    6.18 (code 0). That needs 2.5 times less 1/f power from every device that carries signal
+    current: the input pairs (whose gates load the summing node and raise the noise gain), both
+    current amplifiers (whose mirror poles set the phase margin and settling: attempt 2 cost 2.8
+    us of settling for 0.5 uV), the smoother and the DAC's reference (2.1 uV at code 0 from the
+    bias cell). Attempts 2 and 3 together would give about 6.2 uV (attempt 3's parts with attempt
+    2's 12% less continuous-time noise), still above the row, at twice the capacitor array and a
+    fourfold slower NMOS mirror. The row is for the low-noise mode: correlated double sampling
+    inside the stage cancels the 1/f and the reset noise and leaves about 4.4 uV at ff by the
+    architecture's estimate.
