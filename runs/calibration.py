@@ -89,7 +89,10 @@ def main():
                 mf, ["cs_pf", "cf_pf", "cp_pf", "a0_db", "vsat_v", "gm_us", "c_leff_pf",
                      "i_peak_ua", "vos_uv", "lsb_uv"], f"{c} model")
             nf = fit.figures(nlog)
-            vct, vfold, vktc = fit.need(nf, ["vn_ct_uvrms", "vn_fold_uvrms", "vn_ktc_uvrms"], f"{c} noise")
+            vct, vfold, vrst, vsmp = fit.need(nf, ["vn_ct_uvrms", "vn_fold_uvrms", "vn_reset_uvrms",
+                                                   "vn_sampler_uvrms"], f"{c} noise")
+            # the model's one sampled kT/C term: the phase-1 reset and the next stage's sampler
+            vktc = (vrst ** 2 + vsmp ** 2) ** 0.5
         except fit.FitError as e:
             failures.append(str(e))
             continue

@@ -188,12 +188,12 @@ def plot_noise(src):
             m = re.match(r"^(vn_\w+)\s*=\s*(\S+)$", line.strip())
             if m:
                 figs[m.group(1)] = float(m.group(2))
-        if c == "tt" and {"vn_fold_uvrms", "vn_ktc_uvrms", "vn_uvrms"} <= set(figs):
+        if c == "tt" and {"vn_fold_uvrms", "vn_reset_uvrms", "vn_uvrms"} <= set(figs):
             a2.axhline(figs["vn_fold_uvrms"], color="0.5", lw=0.8)
-            a2.axhline(figs["vn_ktc_uvrms"], color="0.5", lw=0.8, ls="--")
+            a2.axhline(figs["vn_reset_uvrms"], color="0.5", lw=0.8, ls="--")
             a2.axhline(figs["vn_uvrms"], color="k", lw=0.8)
             a2.text(0.6, figs["vn_uvrms"] * 1.03, f"tt total {figs['vn_uvrms']:.2f} uVrms (worst code)", fontsize=7)
-            a2.text(0.6, figs["vn_ktc_uvrms"] * 1.03, "tt kT/C, folded", fontsize=7)
+            a2.text(0.6, figs["vn_reset_uvrms"] * 1.03, "tt phase-1 reset kT/C, folded", fontsize=7)
             a2.text(0.6, figs["vn_fold_uvrms"] * 1.03, "tt wideband thermal, folded", fontsize=7)
     a1.set_ylabel("input density (nV/rtHz)")
     a2.set_ylabel("integral from 0.5 Hz (uVrms)")
