@@ -331,3 +331,68 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     The first clean-clone CI after this change (41fd45d) still ran comparator_sigma_vos at tt alone:
     signoff runs a row's mismatch samples at the corners that the row names, and at tt when it names
     none. The row names tt, ss and ff since.
+45. **Recovery after overload one period late in some mismatch draws (review R23).** The recover
+    row's figure steps by whole periods (held samples 19.4, 39.4, 59.4 us after the overload ends),
+    and single draws read 39.4 us at older commits (ss sample 4, ff samples 4 and 6 at f69941c;
+    ss sample 5 at 76d88db) against the 40 us row. At 16834c6 (`signoff sim signoff/risvma.toml
+    overload --corner ss --samples 8 -j 2`, then ff; extracted core, the four-case bench) every
+    sample read 19.4 us, but the held outputs at 19.4 us after both inputs sat at 0 V were 0.53
+    (ff sample 4), 0.32 (ff 6), 0.15 (ff 8) and 0.14 mV (ss 4) from their final values, against
+    the 1 mV line; in the other cases 0.04 mV or less. Cause, from ff sample 4's waveforms (its
+    deck copied with the VMA's, the bias cell's and the CMFB's nodes saved, entry 47): no node of
+    the VMA carries the overload across the phase-1 reset. At the end of that phase 1 the
+    current-amplifier nodes (gb, cb, trimp, trimn, ca), the tails, tcm, vcmfb, the bias lines and
+    idac were within 20 uV of their values in an ordinary period, so neither the B pair nor the
+    smoother's I_min is slow (R5's suspect; the start-up helper MH was cleared before, doc/review.md
+    R5). The memory is the next stage's samplers: they hold the overload's output (3 mV with both
+    inputs at 0 V) through phase 1, and as phase 2d closes them their 1 pF shares charge with each
+    output, which drops both outputs to 0.28 V, a common-mode step of about 0.6 V. The CMFB's share
+    of the NMOS tail (MTN2, 4 times the tcm diode MCD) can rise only to 4 times MCF's 0.5 uA, 2 uA
+    against its 1 uA nominal: vcmfb went to -0.05 V and tcm to its ceiling for 4 us, and the
+    outputs came back at 0.1 V/us, in about 7 us of the 10 us phase, leaving 0.6 mV. A draw with a
+    lower ceiling (MCF, MCD and MTN2 mismatch) or a slower output leaves more than 1 mV and reads
+    39.4 us. On a broken copy (ff sample 4, schematic VMA, the eight-case bench, MCF at W = 3 and
+    MCS at half width, so the ceiling is 1.5 uA with the nominal kept) the case read 1.79 mV and
+    39.4 us. Fix (xschem/vma.sch): MCF two half-unit fingers (1 uA, W = 8 nf = 2), so MTN2's
+    ceiling is 4 uA, three times the first cut's rise above nominal; the stealer MCS four 1.5 um
+    fingers (W = 6 nf = 4) so that MCD keeps its current at vcmfb = vbn (three fingers left the
+    output common mode at +18.0 mV at tt against -2.6 mV before; four give -5.1 mV; gain bench
+    vocm_mv, `signoff sim runs/mismatch.toml gain --corner tt -D vma=...`, schematic). The cost:
+    the stealer's current, and with it the CM loop's gain, is four times the first cut's.
+    Figures, schematic (`signoff sim signoff/risvma.toml ... --schematic --corner tt,ss,ff`),
+    before (doc/datasheet_rows.md's schematic run at 5724902) and after: ff sample 4, eight-case
+    bench: residue of the 0 V case 0.312 -> 0.016 mV, of the vdd case 0.044 -> 0.159 mV (the
+    common-mode fall is still bounded by MTN2 at 0), worst 0.312 -> 0.159 mV; after, at tt, ss
+    and ff: cm_pm 93.8, 86.9, 101.8 deg (87.2 to 93.2 before, 89.3 at tt); pm 89.2, 99.2, 85.9
+    deg (unchanged); peak_ratio 7.44, 7.62, 7.07 (6.89 to 7.68 before, 7.39 at tt); settle 2.32,
+    4.17, 2.91 us (2.33 to 4.14 before); gain 19.983, 19.979, 19.987 (19.98 to 19.99 before);
+    idd at tt 12.36 uA (12.07 before); output common mode -5.1, -2.0, -9.6 mV. The drawn VMA (layout/vma.tcl) does not have the change yet, so
+    the rows on the extracted core still show the first cut.
+46. **Start-up and overload benched in one order and one shape (review R22).** The startup bench
+    ramped vcm and the bench current with the supply only, and the overload bench drove both
+    inputs together. Fix: startup runs seven cases in one deck (the supply from 10 to 20 us; vcm
+    and the 1 uA bench current each ramp over 10 us with it, both 10 us after it, both 10 us
+    before it, and each alone late or early), each printed as t_valid_<case>_us and
+    final_err_<case>_pct, the rows startup and startup_gain taking the worst; overload adds one
+    electrode off alone (inp at vdd, inp at 0 V, inn at vdd, inn at 0 V, the other input at vcm)
+    to its four cases, each printed as t_recover_<case>_us and resid_<case>_mv (the held outputs'
+    distance from their final values at 19.4 us), t_recover_us the worst. First figures
+    (`signoff sim signoff/risvma.toml startup --corner tt`, extracted core, before entry 45's
+    change): t_valid 30.5 us in the cases sync, early, late_vcm, early_ibias and early_vcm, and
+    50.5 us where the bench current comes late (late, late_ibias): the stage waits for its bias,
+    and the worst, 50.5 us, is the row's figure (80 us allowed); final error 0.170% in every
+    case. The overload's length: every phase 1 resets the summing nodes, the outputs and the
+    CMFB's sense caps, so each overloaded phase 2 starts afresh, and only the bias and DAC lines
+    and the next stage's samplers carry state from one period to the next. A 40 us overload (two
+    periods) and a 100 us one gave the same recovery in all eight cases and residues within
+    4 uV of each other (0.533 mV both in the both-inputs-at-0 V case) on ff sample 4 (the eight-case
+    deck run as signoff writes it, at 16834c6, extracted core), so the bench keeps 40 us: 860 us
+    of simulation for eight cases against 701 us for four before, 170 s a sample against about
+    150 s (ff; 274 s with 100 us overloads).
+47. **A copy of a sample's deck, run by hand, drew another mismatch sample.** Running a sample's
+    run.sp from signoff's folder with plain `ngspice -b` gave other figures (ff sample 4: the
+    outputs 25 mV apart from the logged run, gb1 7.6 mV off at the operating point): signoff
+    starts ngspice with its own start-up file (SPICE_USERINIT_DIR, the folder spice/ beside the
+    runs), whose `set ngbehavior=hsa` changes how the kit's mismatch parameters are drawn. Fix:
+    copies of a run are started with SPICE_USERINIT_DIR pointing at that folder; the figures then
+    match the logged run to the printed digit.
