@@ -23,7 +23,7 @@ Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
 .save v(outp) v(outn) v(hp) v(hn) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones) v(xdut.strobe) v(ph2d)
 .control
 set num_threads=1
-echo "simulated: func bench, whole circuit risvma with its logic sar_trim (d_cosim, Icarus), transistors, schematic netlists"
+echo "simulated: func bench, whole circuit risvma with its logic sar_trim (d_cosim, Icarus), transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)"
 setcs vvp = "$ROOT/build/rtl/sar_trim_v1.vvp"
 set vvp_found = `ls $vvp 2>/dev/null | wc -l`
 if $vvp_found = 0

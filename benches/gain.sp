@@ -28,7 +28,7 @@ Vcal cals 0 0
 .save v(outp) v(outn) v(hp) v(hn) v(vcm)
 .control
 set num_threads=1
-echo "simulated: gain bench, whole stage risvma (transistors, schematic netlists), code forced 32/0/63"
+echo "simulated: gain bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), code forced 32/0/63"
 tran 20n 201u
 let vo = v(hp) - v(hn)
 meas tran va find vo at=40.4u

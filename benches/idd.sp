@@ -26,7 +26,7 @@ Vcal cals 0 0
 .option method=gear
 .control
 set num_threads=1
-echo "simulated: idd bench, whole stage risvma (transistors, schematic netlists), code 32, cal low, input 0"
+echo "simulated: idd bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), code 32, cal low, input 0"
 tran 20n 60u
 meas tran iavg avg i(Vdd) from=20u to=60u
 meas tran icmavg avg i(Vcm) from=20u to=60u

@@ -38,7 +38,7 @@ Vcal cals 0 0
 .save v(hp) v(hn)
 .control
 set num_threads=1
-echo "simulated: overload bench, whole stage risvma (transistors, schematic netlists), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential for 100 us each, then +10 mV, code 32"
+echo "simulated: overload bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential for 100 us each, then +10 mV, code 32"
 tran 20n 701u
 * the reference: the third ordinary period's held sample
 meas tran vpref find v(hp) at=60.4u

@@ -33,7 +33,7 @@ Vcal cals 0 0
 .save v(hp) v(hn)
 .control
 set num_threads=1
-echo "simulated: settle bench, whole stage risvma (transistors, schematic netlists), code 32, phase 2 held, input stepped -25 mV to +25 mV"
+echo "simulated: settle bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), code 32, phase 2 held, input stepped -25 mV to +25 mV"
 tran 20n $&tendc
 let vo = v(hp) - v(hn)
 let t0 = tstepc - 1n

@@ -35,7 +35,7 @@ Vcal cals 0 0
 .save v(hp) v(hn) v(vcmsrc) v(ibias) i(Vdd)
 .control
 set num_threads=1
-echo "simulated: startup bench, whole stage risvma (transistors, schematic netlists), supply ramp 0 to vdd in 10 us, clock running, +10 mV, code 32"
+echo "simulated: startup bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), supply ramp 0 to vdd in 10 us, clock running, +10 mV, code 32"
 * vcm and the bias current ramp with the supply
 alter @vcm[pwl] = [ 0 0 $&trampc $&vcmc ]
 alter @ib[pwl] = [ 0 0 $&trampc 1u ]

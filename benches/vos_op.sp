@@ -13,7 +13,7 @@
 .include phase2.inc
 .control
 set num_threads=1
-echo "simulated: vos_op bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, DC, transistors)"
+echo "simulated: vos_op bench, cells vma cmfb bias trimdac gaincaps tgate comparator (frozen phase 2, DC, transistors); netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)"
 op
 let vo0 = v(f_outp) - v(f_outn)
 alterparam vdf = 0.01

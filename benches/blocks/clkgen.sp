@@ -94,7 +94,7 @@ let vs = vsup
 let vh = vs/2
 tran 1n 62u
 let tc = @rtemp[temp]
-echo "simulated: clkgen bench, cell clkgen with tgate, cmfb, comparator and inv loads (transistors), vdd = $&vs V, temp = $&tc C"
+echo "simulated: clkgen bench, cell clkgen with tgate, cmfb, comparator and inv loads (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), vdd = $&vs V, temp = $&tc C"
 * every measure starts at -1; a failed measure keeps it, and the checks below catch it
 let fails = 0
 * -- phase 2 to phase 1 at 21 us (clk rises, cal = 1), window 21 to 22 us

@@ -89,7 +89,7 @@ Rtemp tsense 0 1k
 set num_threads=1
 tran 5n 20u
 let tc = @rtemp[temp]
-echo "simulated: cmfb_sense bench, cell cmfb (three copies, kit inverters, MCS stealer loads), vdd = $&vsup V, vcm = $&vcmv V, temp = $&tc C, dcm = +-$&dcmv V"
+echo "simulated: cmfb_sense bench, cell cmfb (three copies, kit inverters, MCS stealer loads; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), vdd = $&vsup V, vcm = $&vcmv V, temp = $&tc C, dcm = +-$&dcmv V"
 * A: level just before the opening, after it (before the outputs move), and at the end
 meas tran va0 find v(vfa) at=9.9u
 meas tran va1 find v(vfa) at=10.4u

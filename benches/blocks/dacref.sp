@@ -30,7 +30,7 @@ set num_threads=1
 let vs = vsup
 op
 let tc = @rtemp[temp]
-echo "simulated: dacref bench, cells bias and trimdac (transistors), code 0, vdd = $&vs V, temp = $&tc C"
+echo "simulated: dacref bench, cells bias and trimdac (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), code 0, vdd = $&vs V, temp = $&tc C"
 * the op must have solved this circuit: the supply and both output levels are read back
 let good = (abs(v(vdd) - vs) lt 1m) * (abs(v(trimp) - 0.45) lt 1m) * (abs(v(trimn) - 0.45) lt 1m)
 let good = good * (i(vtn) gt 0) * (i(vm) gt 0)

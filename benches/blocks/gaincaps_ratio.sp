@@ -46,7 +46,7 @@ Rtemp tsense 0 1k
 set num_threads=1
 op
 let tc = @rtemp[temp]
-echo "simulated: gaincaps_ratio bench, cell gaincaps (the netlist signoff supplies), AC at 1 MHz, summing nodes held at vcm = $&vcmv V, temp = $&tc C"
+echo "simulated: gaincaps_ratio bench, cell gaincaps (netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), AC at 1 MHz, summing nodes held at vcm = $&vcmv V, temp = $&tc C"
 ac lin 1 1meg 1meg
 * charge a volt of the 0.5 V drive, in fF: a source's current is positive into its + node
 let w = 2*pi*1e6*0.5*1e-15

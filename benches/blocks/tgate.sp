@@ -56,7 +56,7 @@ let lo = vc - 0.3
 let hi = vc + 0.3
 dc Va $&lo $&hi 0.01
 let tc = @rtemp[temp]
-echo "simulated: tgate bench, cell tgate (transistors), vdd = $&vs V, vcm = $&vc V, temp = $&tc C"
+echo "simulated: tgate bench, cell tgate (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), vdd = $&vs V, vcm = $&vc V, temp = $&tc C"
 let ronk = 1m/abs(i(Vd))/1k
 let npts = length(ronk)
 let ends_ok = (abs(v(a1)[0] - lo) lt 1m) * (abs(v(a1)[npts-1] - hi) lt 1m)

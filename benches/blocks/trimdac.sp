@@ -36,7 +36,7 @@ X1 b5 b4 b3 b2 b1 b0 cal idac trimp trimn vdd 0 trimdac
 set num_threads=1
 let vs = vsup
 let iub = iu
-echo "simulated: trimdac bench, cell trimdac (transistors), 128 operating points, vdd = $&vs V, bench Iu = $&iub A"
+echo "simulated: trimdac bench, cell trimdac (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), 128 operating points, vdd = $&vs V, bench Iu = $&iub A"
 * each operating point is checked by reading back the bit levels it was solved with: a failed
 * op leaves the previous plot in place, whose levels belong to another code
 * every vector that outlives an operating point is made here, before the first op: one made

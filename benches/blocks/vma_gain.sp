@@ -55,7 +55,7 @@ Rtemp tsense 0 1k
 set num_threads=1
 op
 let tc = @rtemp[temp]
-echo "simulated: vma_gain bench, cell vma with bias and trimdac (code 32, cal low), CMFB DC stand-in, 1.3 pF a side, vdd = $&vsup V, vcm = $&vcmv V, temp = $&tc C"
+echo "simulated: vma_gain bench, cell vma with bias and trimdac (code 32, cal low; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), CMFB DC stand-in, 1.3 pF a side, vdd = $&vsup V, vcm = $&vcmv V, temp = $&tc C"
 let out_cm_v = 0.5*(v(outp) + v(outn))
 let vos_mv = 1000*(v(inp) - v(inn))
 let idd_ua = -1e6*i(Vdda)
