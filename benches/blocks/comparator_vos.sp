@@ -8,6 +8,11 @@
 * with 380 kOhm to its level, as the stage's output holds it in the gap; q into the logic's input,
 * 20 fF of wire on each output. A run is one sample (signoff --samples N draws N; the mismatch holds
 * through alterparam and reset).
+* Start: the pair's gates (x1.gp, x1.gn) float between strobes, held equal by M35/M36, and in the
+* stage they are left at vcm: the switches open after phase 1's reset has taken the outputs, and
+* the gates with them, back to vcm (review R21). Each trial's operating point therefore holds them
+* at vcm (.ic, released at t = 0); without it they start where the off switches' leakage and
+* gmin leave them (0.899 V against vcm = 0.9 V at tt, sample 1).
 * Figures:
 *   vos_mv            the offset: the differential input (inp - inn) at which q changes, in mV
 *   search_failures   ends that decided the wrong way (offset beyond +-8 mV), 0 expected; with any,
@@ -29,7 +34,7 @@ X1 inp inn clk q qb vdd 0 comparator
 Xl q ql vdd 0 inv
 Cwq q 0 20f
 Cwqb qb 0 20f
-.ic v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(x1.gp)={vcm} v(x1.gn)={vcm}
 * as the comparator bench: microvolts on the pair's drains need tight tolerances
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 .save v(q)
@@ -83,7 +88,7 @@ while k lt 12
 end
 let search_failures = s[2]
 let undecided = s[3]
-echo "simulated: comparator_vos bench, cell comparator (transistors), 12 one-strobe trials"
+echo "simulated: comparator_vos bench, cell comparator (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), 12 one-strobe trials, the pair's gates started at vcm"
 echo "search_failures = $&search_failures"
 echo "undecided = $&undecided"
 if search_failures gt 0
