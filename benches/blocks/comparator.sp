@@ -10,6 +10,10 @@
 *   decide_ns         strobe's rise to q's change at 50%, the worse sign, at 0.2 mV
 *   decide_1mv_ns     the same at 1 mV; decide_fs_ns at 0.6 V
 *   decision_failures wrong or missing decisions (q read 0.9 us after each strobe's rise), 0 expected
+*   decide_50uv_ns, decide_20uv_ns, decide_5uv_ns   reported, no row: the same decision time near
+*                     zero input (2.5, 1 and 0.25 uV at the stage's input), the worse sign, from a
+*                     second comparator X4 beside the first (its own strobe at the same times, the
+*                     same loads, on vdda); near_zero_failures counts its wrong or missing decisions
 *   idd_avg_na        supply current at a 50 kHz strobe: the mean charge of five strobe cycles, less
 *                     the idle current over them, times 50 kHz, plus the idle current
 *   idd_static_na     idle current (precharged), just before the first strobe
@@ -57,6 +61,29 @@ Xl q ql vdda 0 inv
 Cwq q 0 20f
 Cwqb qb 0 20f
 
+* near zero input (reported figures): X4, loaded and driven as X1, strobed at the same times by its
+* own source, deciding +50 uV, -50 uV, +20 uV, -20 uV, +5 uV, -5 uV (each the other sign from the
+* last, so that q4 flips every time), each set 0.8 us after the previous strobe's rise
+Vclk4 clk4 0 PWL(0 0 1u 0 1.001u {vdd} 1.3u {vdd} 1.301u 0
++ 3u 0 3.001u {vdd} 3.3u {vdd} 3.301u 0
++ 5u 0 5.001u {vdd} 5.3u {vdd} 5.301u 0
++ 7u 0 7.001u {vdd} 7.3u {vdd} 7.301u 0
++ 9u 0 9.001u {vdd} 9.3u {vdd} 9.301u 0
++ 11u 0 11.001u {vdd} 11.3u {vdd} 11.301u 0)
+Cwc4 clk4 0 20f
+Vdp4 vdp4 0 PWL(0 50u 1.8u 50u 1.81u -50u 3.8u -50u 3.81u 20u 5.8u 20u 5.81u -20u
++ 7.8u -20u 7.81u 5u 9.8u 5u 9.81u -5u)
+Einp4 ips4 0 vol='vcm + v(vdp4)/2'
+Einn4 ins4 0 vol='vcm - v(vdp4)/2'
+Rinp4 ips4 inp4 380k
+Rinn4 ins4 inn4 380k
+Cinp4 inp4 0 0.4p
+Cinn4 inn4 0 0.4p
+X4 inp4 inn4 clk4 q4 qb4 vdda 0 comparator
+Xl4 q4 ql4 vdda 0 inv
+Cwq4 q4 0 20f
+Cwqb4 qb4 0 20f
+
 * input capacitance, small signal: DUT 2 in precharge (clk low, inputs at vcm), DUT 3 evaluated and
 * latched (clk high, inputs vcm +- 50 mV); their supply is Vdda
 Vi2 i2 0 {vcm} ac 1
@@ -66,21 +93,21 @@ Vi3 i3 0 {vcm+0.05} ac 1
 Vi3n i3n 0 {vcm-0.05}
 X3 i3 i3n vdda q3 qb3 vdda 0 comparator
 
-.ic v(q)=0 v(qb)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(q4)=0 v(qb4)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
 * 0.2 mV gives millivolts on the pair's drains at first: the default reltol (1e-3 of about 2 V)
 * would swamp it, so the tolerances are tightened
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 * reads back the simulated temperature (no current flows in it)
 Vtemp tsense 0 0
 Rtemp tsense 0 1k
-.save v(clk) v(q) v(qb) v(inp) v(inn) i(Vdd) i(Vmp) i(Vmn) i(Vi2) i(Vi3)
+.save v(clk) v(q) v(qb) v(clk4) v(q4) v(inp) v(inn) i(Vdd) i(Vmp) i(Vmn) i(Vi2) i(Vi3)
 .control
 set num_threads=1
 let vs = vsup
 let vh = vs/2
 tran 1n 13u
 let tc = @rtemp[temp]
-echo "simulated: comparator bench, cell comparator with an inv load (transistors), vdd = $&vs V, temp = $&tc C"
+echo "simulated: comparator bench, cell comparator with an inv load (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), vdd = $&vs V, temp = $&tc C"
 * decision k: strobe rises at ts[k] (50%), q must move the way the input says within 300 ns
 let ts = vector(6)
 let td = vector(6)
@@ -129,6 +156,46 @@ else
   echo "decide_ns = $&d02"
   echo "decide_1mv_ns = $&d1m"
   echo "decide_fs_ns = $&dfs"
+end
+* near zero input (X4): decision k as above, from its own strobe; reported, judged by no row
+let td4 = vector(6)
+let fails4 = 0
+let k = 0
+while k lt 6
+  let tk = 1u + 2u*k
+  let t0 = tk - 0.1u
+  let t1 = tk + 0.3u
+  let tr = tk + 0.9u
+  let t_s4 = -1
+  let t_q4 = -1
+  let q_end4 = -1
+  meas tran t_s4 when v(clk4)=$&vh rise=1 from=$&t0 to=$&t1
+  if k - 2*floor(k/2) eq 0
+    meas tran t_q4 when v(q4)=$&vh rise=1 from=$&t0 to=$&t1
+  else
+    meas tran t_q4 when v(q4)=$&vh fall=1 from=$&t0 to=$&t1
+  end
+  meas tran q_end4 find v(q4) at=$&tr
+  let td4[k] = (t_q4 - t_s4)/1n
+  let good = (t_s4 gt 0) * (t_q4 gt 0)
+  if k - 2*floor(k/2) eq 0
+    let good = good * (q_end4 gt 0.9*vs)
+  else
+    let good = good * (q_end4 gt -0.5) * (q_end4 lt 0.1*vs)
+  end
+  let fails4 = fails4 + 1 - good
+  let k = k + 1
+end
+echo "near_zero_failures = $&fails4"
+if fails4 gt 0
+  echo "near zero input: $&fails4 of 6 decisions wrong or missing; no near-zero decision times"
+else
+  let d50u = 0.5*(td4[0] + td4[1] + abs(td4[0] - td4[1]))
+  let d20u = 0.5*(td4[2] + td4[3] + abs(td4[2] - td4[3]))
+  let d5u = 0.5*(td4[4] + td4[5] + abs(td4[4] - td4[5]))
+  echo "decide_50uv_ns = $&d50u"
+  echo "decide_20uv_ns = $&d20u"
+  echo "decide_5uv_ns = $&d5u"
 end
 * supply: five whole cycles, each from 0.1 us before its strobe (2.9 to 12.9 us)
 let qcyc = 1
