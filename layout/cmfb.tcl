@@ -12,8 +12,8 @@
 #                 turned 90 degrees so that the drain faces the caps (vcmfb, metal1 T) and the
 #                 source faces down (vbn, metal2 bus); gates leave outwards on metal1.
 # Ports: outp outn (left/right, metal4), vcmfb (metal4 on the axis), vbn (metal2, bottom), ph1
-# vss (left, metal1), ph1b vdd (right, metal1), vcm (a labelled metal2 piece: the schematic
-# does not use it, see the cell).
+# vss (left, metal1), ph1b vdd (right, metal1), vcm (metal3, bottom edge: no device of the cell
+# uses it, see the schematic; it is a feed-through from the outp side to the outn side).
 
 load cmfb
 box values 0 0 0 0
@@ -84,7 +84,12 @@ rect metal1 1.75 -4.2 2.03 -3.8
 pin outp  metal4 -9.44 3.4 -8.96 3.9 1
 pin outn  metal4 8.96 3.4 9.44 3.9 2
 pin vcmfb metal4 -0.5 3.15 0.5 4.15 3
-pin vcm   metal2 -9.46 -6.4 -8.86 -5.8 4
+# vcm: no device here uses it (the stage's output switches reset the outputs to it). It was a
+# lone labelled piece of metal; it is now a metal3 feed-through along the bottom edge from the outp
+# side to the outn side, which the top can use to bring vcm to both outputs' reset switches. On
+# metal3 it crosses only vbn's metal2 stem, both DC nets, and keeps about 6 um from the MIM plates.
+rect metal3 -9.46 -6.4 9.46 -5.9
+pin vcm   metal3 -9.46 -6.4 -8.86 -5.9 4
 pin vbn   metal2 -0.2 -6.4 0.2 -6.0 5
 pin ph1   metal1 -9.46 -4.145 -9.0 -3.855 6
 pin ph1b  metal1 9.0 -4.145 9.46 -3.855 7

@@ -331,3 +331,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     The first clean-clone CI after this change (41fd45d) still ran comparator_sigma_vos at tt alone:
     signoff runs a row's mismatch samples at the corners that the row names, and at tt when it names
     none. The row names tt, ss and ff since.
+
+51. **The CMFB layout's vcm port was a labelled piece of metal2 joined to nothing** (design review of
+    the signed-off stage, minor list). Cause: the schematic keeps vcm as a port that no device of
+    the cell uses (the stage's output switches reset the outputs to it), and layout/cmfb.tcl drew
+    only a label pad for it. Tried and dropped: removing the pad from the layout alone; `signoff
+    extract signoff/cmfb.toml cmfb` then fails ("the port vcm has no label on a drawn shape of the
+    top cell"), since the schematic's port stays. Fix: vcm is a metal3 feed-through along the
+    cell's bottom edge from the outp side to the outn side, for the top's route to both outputs'
+    reset switches; on metal3 it crosses only vbn's metal2 stem. `make layout` then `signoff run
+    signoff/cmfb.toml`: SIGNOFF PASS (DRC and LVS clean, extracted); cm_sense_error 0.9389 (tt),
+    0.7606 (ss), 1.8756 mV (ff), against 0.9394, 0.7605 and 1.8765 mV with the lone pad. The
+    extraction gives vcm 0.10 fF to each of outp and outn, 0.03 fF to vcmfb, 1.39 fF to vss.
