@@ -157,7 +157,13 @@ else
   echo "decide_1mv_ns = $&d1m"
   echo "decide_fs_ns = $&dfs"
 end
-* near zero input (X4): decision k as above, from its own strobe; reported, judged by no row
+* near zero input (X4): decision k as above, from its own strobe; reported, judged by no row. q4's
+* change is read without a crossing measure, which would fail and void the run at a wrong decision:
+* over the window t0..t1, q4 is past the midpoint for t1 - tq (the integral of a 0/1 vector), so
+* tq = t1 - that integral; a decision that never comes reads tq = t1 (300 ns after the strobe),
+* a level already past the midpoint before the strobe reads tq = t0, and either is counted failed
+let hiq4 = v(q4) gt vh
+let loq4 = v(q4) lt vh
 let td4 = vector(6)
 let fails4 = 0
 let k = 0
@@ -167,17 +173,17 @@ while k lt 6
   let t1 = tk + 0.3u
   let tr = tk + 0.9u
   let t_s4 = -1
-  let t_q4 = -1
+  let a_q4 = -1
   let q_end4 = -1
   meas tran t_s4 when v(clk4)=$&vh rise=1 from=$&t0 to=$&t1
   if k - 2*floor(k/2) eq 0
-    meas tran t_q4 when v(q4)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran a_q4 integ hiq4 from=$&t0 to=$&t1
   else
-    meas tran t_q4 when v(q4)=$&vh fall=1 from=$&t0 to=$&t1
+    meas tran a_q4 integ loq4 from=$&t0 to=$&t1
   end
   meas tran q_end4 find v(q4) at=$&tr
-  let td4[k] = (t_q4 - t_s4)/1n
-  let good = (t_s4 gt 0) * (t_q4 gt 0)
+  let td4[k] = (t1 - a_q4 - t_s4)/1n
+  let good = (t_s4 gt 0) * (a_q4 ge 0) * (td4[k] gt 0) * (td4[k] lt 290)
   if k - 2*floor(k/2) eq 0
     let good = good * (q_end4 gt 0.9*vs)
   else
