@@ -6,13 +6,15 @@
 #   setup_slack_ns = X      worst setup slack over both corners (finish stage, extracted RC)
 #   hold_slack_ns = X       worst hold slack over both corners (finish stage, extracted RC)
 #   route_violations = N    the detailed router's DRC count on the routed database
+# and, before them, the worst setup and the worst hold path by name (start point, end point, path
+# group, corner), from 6_finish.rpt's report_checks, checked against the slack figures.
 # It exits non-zero, printing no figure, when the flow fails, when a report or one of its figures
 # is missing or unreadable, when either corner or the derate is absent from the timed session, or
 # when the router's count and its DRC report disagree.
 #
 # Every run starts from an empty work folder: $FLOW_WORK if set, else $SIGNOFF_DIR/flow under
-# signoff, else build/flow. The flow's own output goes to flow.log there; only figures reach
-# stdout. NUM_CORES defaults to 2.
+# signoff, else build/flow. The flow's own output goes to flow.log there; only the two path lines
+# and the figures reach stdout. NUM_CORES defaults to 2.
 #
 #   run_flow.sh              run the flow, then read its reports
 #   run_flow.sh --read DIR   only read the reports of an earlier run whose WORK_HOME is DIR
@@ -140,6 +142,38 @@ drc_rpt = text(reports / "5_route_drc.rpt")
 listed = len(re.findall(r"^\s*violation type:", drc_rpt, re.M | re.I))
 if listed != int(violations):
     fail(f"5_route_drc.rpt lists {listed} violations, the router counted {int(violations)}")
+
+# The worst path of each check, named from the same report: OpenSTA's report_checks lists the
+# worst path of every path group (clock, asynchronous) over both corners; the worst of them must
+# be the one whose slack the metric gives, to the report's two decimals.
+def section(title):
+    m = re.search(rf"^finish {re.escape(title)}\s*\n-+\n(.*?)(?=^=====|\Z)", finish_rpt, re.M | re.S)
+    if not m:
+        fail(f"6_finish.rpt has no '{title}' section")
+    return m[1]
+
+def field(block, key):
+    m = re.search(rf"^{key}: (.+?)\s*$", block, re.M)
+    return m[1] if m else None
+
+def worst_path(title, slack, what):
+    paths = []
+    for block in re.split(r"(?m)^(?=Startpoint: )", section(title))[1:]:
+        m = re.search(r"^\s*(-?[0-9]+\.[0-9]+)\s+slack \((?:MET|VIOLATED)\)", block, re.M)
+        names = [field(block, key) for key in ("Startpoint", "Endpoint")]
+        if not m or None in names:
+            fail(f"6_finish.rpt: a path under '{title}' has no readable start, end or slack")
+        paths.append((float(m[1]), names, field(block, "Path Group") or "?", field(block, "Corner") or "?"))
+    if not paths:
+        fail(f"6_finish.rpt lists no path under '{title}'")
+    value, (start, end), group, corner = min(paths, key=lambda path: path[0])
+    if abs(value - slack) > 0.006:
+        fail(f"6_finish.rpt's worst {what} path slack {value} disagrees with the metric {slack}")
+    print(f"worst {what} path: from {start} to {end}; path group {group}, corner {corner}, "
+          f"slack {value:.2f} ns, the worst of the {len(paths)} listed in 6_finish.rpt")
+
+worst_path("report_checks -path_delay max", setup, "setup")
+worst_path("report_checks -path_delay min", hold, "hold")
 
 print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")

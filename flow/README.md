@@ -16,6 +16,10 @@ It prints
 and exits non-zero, with no figure, if the flow fails or a report, a figure, a corner, the
 extracted parasitics or the derate is missing. The command bench `benches/flow.sh` passes these
 figures to the sign-off rows logic_setup_slack, logic_hold_slack and logic_route_violations.
+Before the figures it prints two lines that name the worst setup and the worst hold path (start
+point, end point, path group, corner, slack), read from the finish stage's `report_checks` in
+6_finish.rpt; the worst path listed there must carry the metric's slack to the report's two
+decimals, or the script fails.
 
 ## Settings
 
