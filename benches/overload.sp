@@ -58,7 +58,7 @@ Vcal cals 0 0
 .save v(hp) v(hn)
 .control
 set num_threads=1
-echo "simulated: overload bench, whole stage risvma (transistors, schematic netlists), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential for 100 us each, then +10 mV, code 32"
+echo "simulated: overload bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential, then one input at a rail and the other at vcm, 40 us each, then +10 mV, code 32"
 echo "cases: vdd gnd pos neg inp_vdd inp_gnd inn_vdd inn_gnd (one input at a rail, the other at vcm), each overload 40 us"
 let nc = 8
 let tend = 60u + nc*tsc + 1u

@@ -43,7 +43,7 @@ Vcal cals 0 0
 .save v(hp) v(hn) v(vcmsrc) v(ibias)
 .control
 set num_threads=1
-echo "simulated: startup bench, whole stage risvma (transistors, schematic netlists), supply ramp 0 to vdd in 10 us, clock running, +10 mV, code 32"
+echo "simulated: startup bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), supply ramp 0 to vdd in 10 us, clock running, +10 mV, code 32"
 echo "cases: sync late early late_ibias late_vcm early_ibias early_vcm (vcm and ibias ramps 10 us after or before the supply's)"
 * ramp starts of vcm and of the bias current, a case each, in the order of the foreach below
 compose tvcm values 10u 20u 0 10u 20u 10u 0
