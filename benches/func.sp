@@ -7,6 +7,15 @@
 *   before phase 2d falls, at two trim periods (the comparator strobes) and one staircase period;
 * decisions (R17): the comparator's strobe pulses while cal = 1 (six expected), with cal_rise_us
 *   and cal_fall_us; strobe_after_done: strobe pulses from 1 us after done to the end (0 expected).
+* R21, the comparator's input switches as they open after each of the search's six strobes (the
+*   instant its nfet switches' gate cp falls through 95% of vdd: the pfet switches are already off,
+*   the nfets still tie each floating gate to its pin, and their own gate edge has barely begun;
+*   what the gates hold from here is what they carry into the next strobe, less that edge's
+*   feedthrough, which the next closing returns):
+*   cmp_stale_diff_mv  largest |(gp - gn) - (outp - outn)|: a difference the gates keep
+*   cmp_stale_cm_mv    largest |(gp + gn)/2 - vcm|: how far phase 1's reset has taken the gates
+*                      (with the outputs) back to vcm after the precharge's kick
+*   cmp_open_ns        least time from the strobe's fall (the precharge) to that instant
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
 .param vd=0.025
@@ -21,6 +30,7 @@ Vin insrc 0 PWL(0 {vcm} 240.5u {vcm} 240.51u {vcm+vd/2} 260.5u {vcm+vd/2} 260.51
 + 280.5u {vcm+vd/4} 280.51u {vcm} 300.5u {vcm} 300.51u {vcm-vd/4} 320.5u {vcm-vd/4} 320.51u {vcm-vd/2})
 Vclk clksrc 0 PULSE({vdd} 0 10u 5n 5n 10u 20u)
 .save v(outp) v(outn) v(hp) v(hn) v(cal) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dones) v(xdut.strobe) v(ph2d)
+.save v(vcm) v(xdut.xcmp.gp) v(xdut.xcmp.gn) v(xdut.xcmp.cp)
 .control
 set num_threads=1
 echo "simulated: func bench, whole circuit risvma with its logic sar_trim (d_cosim, Icarus), transistors, schematic netlists"
@@ -89,5 +99,43 @@ let strobe_after_done = floor(s_after/pulse + 0.5)
 let cal_rise_us = tcr*1e6
 let cal_fall_us = tcf*1e6
 print gain_vv vos_uv code done kick_mv k1 k2 k3 decisions strobe_after_done cal_rise_us cal_fall_us
+* R21: the six openings while cal = 1; a missing one fails the measure and so the run
+let v95 = 0.95*vddc
+let vgd = (v(xdut.xcmp.gp) - v(xdut.xcmp.gn)) - (v(outp) - v(outn))
+let vgc = 0.5*(v(xdut.xcmp.gp) + v(xdut.xcmp.gn)) - v(vcm)
+let sdw = 0
+let scw = 0
+let sow = 1e6
+let n = 1
+while n le 6
+  let tso = -1
+  let tsf = -1
+  let sd = 1
+  let sc = 1
+  meas tran tso when v(xdut.xcmp.cp)=$&v95 fall=$&n from=$&tcr
+  meas tran tsf when v(xdut.strobe)=$&vh fall=$&n from=$&tcr
+  meas tran sd find vgd at=$&tso
+  meas tran sc find vgc at=$&tso
+  if tso lt 0
+    echo "error: R21 opening $&n not found while cal = 1"
+    quit 1
+  end
+  if tsf lt 0
+    echo "error: R21 strobe fall $&n not found while cal = 1"
+    quit 1
+  end
+  let sdm = abs(sd)*1000
+  let scm = abs(sc)*1000
+  let so = (tso - tsf)*1e9
+  echo "R21 strobe $&n: switches open $&so ns after the strobe falls; gates minus outputs (difference) $&sdm mV, gates' common mode from vcm $&scm mV"
+  let sdw = 0.5*(sdw + sdm + abs(sdw - sdm))
+  let scw = 0.5*(scw + scm + abs(scw - scm))
+  let sow = 0.5*(sow + so - abs(sow - so))
+  let n = n + 1
+end
+let cmp_stale_diff_mv = sdw
+let cmp_stale_cm_mv = scw
+let cmp_open_ns = sow
+print cmp_stale_diff_mv cmp_stale_cm_mv cmp_open_ns
 .endc
 .end
