@@ -5,7 +5,9 @@
 * offset is exactly k LSB of the DAC's own step, whatever the corner. The unit is measured in the
 * same deck: a replica of one unit source (pfet W=4 L=10, as every unit) on the stage's own DAC
 * reference line xdut.idac, its drain held at the level of the DAC's bit-5 units (xdut.xdac.d5).
-* Cases (c* = 32 - k, the code that cancels the known offset with the natural one at zero): known
+* The bench current is a stimulus of the bench (a behavioural source on the trim nodes, like the
+* bench's own input sources); nothing ideal stands inside the IP.
+* Cases (c* = 32 - k, the code that cancels the known offset were the stage's own zero): known
 * offsets of +-0.3 and +-0.7 LSB about codes 37 and 22, away from 32 (at 32 a search without its
 * rounding, or one that carries a trial forward, ends at 32 anyway), taken alternately above and
 * below 32, so each search follows one that ended on the other side:
@@ -18,7 +20,8 @@
 * cal low before each search (total offset, natural and known) over the DAC's step at the output
 * (from that search's own first two trials, 16 codes apart, as the trim bench takes it), rounded.
 * Each search: the logic reset at its start (the known offset changes then), four periods of wait,
-* six decisions, one period at the final code with cal low; 240 us a case.
+* six decisions, one period at the final code with cal low; 240 us a case, 960 us in all (about
+* 3.5 minutes a corner).
 * Figures:
 *   code_errors        cases whose search did not end at the nearest code (0 expected)
 *   known_residual_lsb the largest |output after the search| in LSB over the cases (<= 0.5 at the
@@ -73,7 +76,8 @@ if $vvp_found = 0
 end
 setcs here = `pwd`
 cd $ROOT/build/rtl
-tran 20n 960.5u
+* a 50 ns step cap: the same figures as 20 ns to four digits at tt (201 s against 317 s a run)
+tran 50n 960.5u
 cd $here
 let vo = v(hp) - v(hn)
 let vh = 0.5*vddc

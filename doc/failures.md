@@ -331,3 +331,60 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     The first clean-clone CI after this change (41fd45d) still ran comparator_sigma_vos at tt alone:
     signoff runs a row's mismatch samples at the corners that the row names, and at tt when it names
     none. The row names tt, ss and ff since.
+39. **trim_rounding could not fail for a search that does not round (review R20).** The row read
+    the trim bench at tt without mismatch, where the offset is about 0.002 LSB: a search without its
+    rounding cell, or one that carries a trial forward (R1), also ends at 32 there and reads about
+    0 LSB. Fix: the row judges the residual on the offset row's 8 mismatch samples at tt, ss and ff
+    (the same runs as the offset row: `signoff sim signoff/risvma.toml trim --corner ss --samples 8`
+    left the folders ss_sample_1 to 8 alone, one trim run a sample for the three rows), and a new
+    bench, trim_known, applies known offsets of +-0.3 and +-0.7 LSB about codes 37 and 22 and
+    requires the nearest code. The limit is +-(0.5 + 0.5) LSB: the rounding cell moves the output by
+    a fixed half of the mean step, not half the local one, so a step of s leaves up to s - 1/2 on
+    one side, and dac_dnl_mismatch lets s reach 1.5 LSB. (That row's own words, "a step wider by
+    0.5 LSB adds 0.25 LSB", and the budget's 100 uV DNL line count half of this; unchanged here.)
+    Runs, schematic, on the commit that lands this entry:
+    - trim, 8 samples a corner (`signoff sim signoff/risvma.toml trim --corner C --samples 8 -j 1`,
+      about 12 minutes a corner on one core): residual at tt -0.130, +0.438, -0.090, +0.087, -0.531,
+      -0.180, +0.261, +0.306 LSB; at ss +0.253, +0.105, -0.021, +0.595, -0.590, -0.269, +0.077,
+      +0.128 LSB; at ff +0.416, -0.146, -0.134, -0.259, -0.469, -0.097, -0.470, -0.319 LSB (the
+      offset row's worst: 159 uV at tt, 169 at ss, 162 at ff). Sample 5 at tt and samples 4 and 5 at
+      ss read beyond half a step, the nearest code one away (the comparator's own offset, sigma
+      about 0.14 LSB at the output, and the local step), inside the allowance; their offsets after
+      trim 159, 169 and 168 uV. The step from the first two trials describes the steps travelled:
+      (output at 32 less output after) over it reads the codes moved within 0.13 LSB at ss (4.001
+      for 4, -3.875 for -4, -1.093 for -1, -5.018 for -5).
+    - trim_known (`signoff sim signoff/risvma.toml trim_known --corner C --samples 0`): every case
+      at its nearest code at tt, ss and ff, 0.30 LSB left in each (0.293 to 0.308); known_scale
+      0.9996 (tt), 1.0006 (ss), 0.9992 (ff); the unit 5.92, 5.69, 6.11 nA. First run with a 20 ns
+      step cap (about 317, 328 and 338 s a run); the deck's 50 ns cap gives the same figures to four
+      digits at each corner in 202, 236 and 223 s.
+    - The broken copy: a copy of the tree whose build/xschem/trimdac.spice ties the rounding cell's
+      half unit B to trimp (MSHBP's gate to vss, MSHBN's to vdd), so cal moves nothing: trim_known
+      at tt (20 ns step cap) read code_errors 2 (cases 2 and 4 ended at 22 and 21, the nearest 23
+      and 22, 0.697 LSB left), known_scale 0.9996; the row trim_known_codes fails.
+40. **R21's first reading read the switches' own gate edge, not the reset.** The first cut of the
+    reading took the gates as the nfet switches' gate cp fell through half of vdd: 11 to 18 mV below
+    vcm at tt and 10 to 20 mV at ff (trim bench, no mismatch), against a 7.5 mV limit, while 5 ns
+    before the edge the gates sat within 0.05 mV of vcm (tt). Cause: by then cp has fallen through
+    half its swing and couples through the nfets' overlap onto the floating gates (they settle near
+    -28 mV once the edge is over; the next closing returns most of it). At 90% of vdd the reading
+    still held 1 to 5 mV of that edge (4.9 mV at ff, 1.98 V, 0 C, strobe 2, where the gates sat
+    within 0.8 mV of vcm 10 ns before). Fix: read as cp falls through 95% of vdd, the pfet switches
+    already off and the nfets still on. The reading has the simulator's time step during that edge
+    (about 1 ns at ff): several strobes read the same figure at 90% and 95%.
+41. **R21: the comparator's input switches against phase 1's reset, measured; no design change.**
+    func bench, no mismatch (`signoff sim signoff/risvma.toml func --corner C --samples 0`, and
+    `signoff sim runs/crossings.toml func --corner ff_1v98_0c --samples 0`, schematic): the switches
+    open 37.9 (tt), 57.1 (ss), 28.4 (ff) and 25.3 ns (ff, 1.98 V, 0 C) after the strobe's fall;
+    cmp_stale_diff 0.039, 0.053, 0.103 and 0.151 mV against 0.6 mV; cmp_stale_cm 1.84, 3.53, 0.84
+    and 1.99 mV against 7.5 mV. At the fastest crossing the precharge's kick (+172 mV on the
+    outputs, +217 mV on the gates, 2 ns after the strobe's fall) falls to 9.8 mV at 7 ns, 1.8 mV at
+    11 ns and 0.8 mV at 16 ns, so the gates would reach the limit with the switches opening at about
+    8 ns: a margin of three in time at the fastest crossing, where M27's delay and the reset's speed
+    move together (57 ns at ss). The strobe itself falls on phase 1d's rise, 39 ns (ff) and 51 ns
+    (tt) after phase 1's reset has begun; the switches stay timed from it by M27, and the two rows
+    hold the margin at every corner and crossing.
+    The broken copy: a copy of the tree with M27 at L = 0.25 in build/xschem/comparator.spice (the
+    switches open 0.8 ns after the strobe's fall at ss, 0.4 ns at ff): cmp_stale_diff 6.36 mV and
+    cmp_stale_cm 146 mV at ss, 7.70 and 189 mV at ff; both rows fail at both corners, while the
+    function, decision and kickback rows are met (no mismatch).
