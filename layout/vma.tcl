@@ -44,7 +44,7 @@ set devices {
     MK2   nl 5   1  4  2  vcn   outn  dn2
     MTN1  n  2   4  1  1  itn   tn    vss
     MTN2  n  2   4  1  1  tcm   tn    vss
-    MCS   n  1.5 4  4  4  vcmfb tcm   vss
+    MCS   n  1.5 4  1  1  vcmfb tcm   vss
     MCD   n  0.5 4  1  1  tcm   tcm   vss
     MA1   n  20  4  4  2  trimp trimp ca1
     MA2   n  20  4  4  2  trimn trimn ca2
@@ -65,7 +65,7 @@ set devices {
     MPK2  pl 5   1  8  4  vcp   outn  dp2
     MTP1  p  4   4  1  1  itp   tp    vdd
     MTP2  p  4   4  1  1  itp   tp    vdd
-    MCF   p  4   8  2  2  itp   tcm   vdd
+    MCF   p  4   8  1  1  itp   tcm   vdd
     MLS   p  4   4  1  1  itp   vbcn  vdd
     MIM1  p  4   16 1  1  itp   trimp im1
     MIM1S p  4   16 1  1  itp   im1   vdd
@@ -96,7 +96,7 @@ set rows {
     nin_b {nl 5 1} {D MK1 MN2 MN1 MN1 MN2 MK2 D}
     pin_a {pl 5 1} {D MPK1 MP1 MP2 MP2 MP1 MPK2 D}
     pin_b {pl 5 1} {D MPK1 MP2 MP1 MP1 MP2 MPK2 D}
-    pbias {p 4 8}  {D MIM1S MIM1 MTP1 MLS MPLA MPLC MPLB MCF MTP2 MIM2 MIM2S}
+    pbias {p 4 4}  {D MIM1S MIM1 MTP1 MLS MPLA MPLC MPLB MCF MTP2 MIM2 MIM2S}
     pca   {p 2 2}  {D MPA1 MPA2 MPB1 MPB2 MPO1 MPC MPO2 MPB2 MPB1 MPA2 MPA1 D}
 }
 

@@ -67,16 +67,12 @@ T {MTN2: CMFB share of the
 NMOS tail, 1 uA nominal
 (4x the tcm diode)} 220 1045 0 0 0.2 0.2 {}
 T {MCD: diode at 0.25 uA; MTN2
-mirrors it x4 (ceiling 4x MCF)} 370 1262 0 1 0.2 0.2 {}
-T {MCS: stealer, four 1.5 um fingers: leaves MCD
-its 0.25 uA at vcmfb = vbn (three left the output
-CM 20 mV high); with MCF at 1 uA, MTN2 spans 0 to
-4 uA (R23, doc/failures.md 45). CM up -> vcmfb up
--> less tail (negative loop)} 600 1265 0 0 0.2 0.2 {}
-T {MCF: two half-unit fingers, 1 uA into
+mirrors it x4} 370 1262 0 1 0.2 0.2 {}
+T {MCS: stealer: ~0.25 uA at vcmfb = vbn; CM up
+-> vcmfb up -> less tail (negative loop)} 600 1265 0 0 0.2 0.2 {}
+T {MCF: half-unit source, 0.5 uA into
 tcm (PMOS scaled by L: narrow PMOS
-carry far more than W/L says): the
-ceiling of the CMFB share (4x)} 850 1045 0 0 0.2 0.2 {}
+carry far more than W/L says)} 850 1045 0 0 0.2 0.2 {}
 T {MTP1: PMOS tail, unit source 1 uA,
 L=4 for output resistance and
 matching} -190 1435 0 1 0.2 0.2 {}
@@ -103,7 +99,7 @@ tail holds at every corner (an L=16 copy
 fell short at ss)} 350 2215 0 0 0.2 0.2 {}
 T {Type-I variable-mirror amplifier (Variable-Mirror Amplifier, Section III-A, Fig. 3(a), with the smoother of Fig. 3(d)), ported to SKY130 1.8 V devices
 in weak inversion. Currents at typical with the bias cell fed 1 uA: each input pair 2 uA (1 uA a side), I_min = I_tail/16 = 0.125 uA into every
-current-amplifier input, output branches 1.125 uA each, composite loads 1 uA each, CMFB inverting mirror 1 uA: about 11.5 uA in all. Sizes: A = B
+current-amplifier input, output branches 1.125 uA each, composite loads 1 uA each, CMFB inverting mirror 0.5 uA: about 11 uA in all. Sizes: A = B
 (rule (18)), D = AB/(A+B) = A/2 is the output device, C = D/4.2 (by W/L) so that k_AB = 1 + D/C = 5.2 in weak inversion (eq. (6)), less in moderate
 inversion; the NMOS composite load is A/2, C/2, B/2 at I_tail/2, the same current density as a current amplifier at its peak (review finding R11). The
 PMOS side is built of 2 um fingers at L = 2 (narrow PMOS carry far more than W says): C = 4, A = B = 20, D = 10 fingers, k_AB = 3.5, and its composite
@@ -212,8 +208,8 @@ C {lab_pin.sym} 180 1250 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 1200 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1200 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1200 0 0 {name=MCD L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 1 {name=MCS L=4 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1080 0 0 {name=MCF L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 1 {name=MCS L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1080 0 0 {name=MCF L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 1250 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1250 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1030 0 1 {name=l43 sig_type=std_logic lab=vdd}

@@ -209,7 +209,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     reads bias_dac_supply 2.97 to 3.08 uA and peak_ratio 6.78 to 8.11 at the eight crossings, every
     locked row held; `make mismatch` (doc/mismatch.md) reads sigma 1.72 mV at ss over 200 samples
     (1.65 before), reach over sigma 5.2 and 6.0, and worst after trim 256 uV at ss (167 before, over
-    the issue's 250 uV aim, one sample one code off: 0.85 LSB) and 186 uV at ff.
+    the 250 uV aim, one sample one code off: 0.85 LSB) and 186 uV at ff.
 31. **Comparator input capacitance (entry 11): attempts 2 and 3, both missed.** Runs: `signoff sim
     signoff/risvma.toml comparator --corner tt,ss,ff` on copies of commit 180edac (schematic).
     Before: cin_ff 52.6 to 55.4 fF, sigma(Vos) 0.867 mV (comparator_vos, 200 samples, tt).
@@ -272,7 +272,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     stepping'"** (the first run of entry 34). ngspice writes its notes to stderr unbuffered and its printed
     lines to stdout buffered; the bench read the two merged, and a note landed inside a line. Fix:
     the bench reads stdout alone and keeps stderr in the log after it.
-37. **Worst offset after trim 256 uV at ss against the issue's 250 uV aim** (doc/mismatch.md,
+37. **Worst offset after trim 256 uV at ss against the 250 uV aim** (doc/mismatch.md,
     `make mismatch` at 180edac: one sample of 30 left one code off the nearest, 0.85 LSB of
     303 uV). Attribution, `signoff sim runs/mismatch.toml trim --corner ss --samples 30` on two
     clones of 17b8b50, the second with every comparator device at mult=1e12 (its mismatch off,
@@ -547,3 +547,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     fourfold slower NMOS mirror. The row is for the low-noise mode: correlated double sampling
     inside the stage cancels the 1/f and the reset noise and leaves about 4.4 uV at ff by the
     architecture's estimate.
+61. **The CMFB share's higher ceiling (entry 45's fix) broke the frozen benches' operating point at
+    ss, and is withdrawn.** With MCF at 1 uA and the stealer MCS at four fingers, the ol, loop and
+    noise benches' frozen network sat 3.47 to 3.49 mV from the clocked stage's phase-2 end at ss
+    (ol_op_error, loop_op_error, noise_op_error; 0.07 mV at tt and ff) in CI on a clean clone of
+    e272884, with the PMOS current amplifier of entry 58; the clocked stage's output CM moved only
+    3.2 mV from phase 1 to phase 2 there, and the frozen VMA held another CM for the same vcmfb.
+    A frozen vcmfb taken from the clocked stage's own phase-2 level (in place of the charge-sharing
+    factor) left the same 3.47 mV, so the DC path is not the cause; the cause is not found. The
+    fix did not close R23 either: the 30-sample run on its branch still had two samples at ss one
+    period late (entry 48). Withdrawn: MCS and MCF as before (`signoff sim signoff/risvma.toml ol
+    --corner ss`: op_err 0.048 mV). R23 stays open (signoff/pending).
