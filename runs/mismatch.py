@@ -62,12 +62,14 @@ def overload_record(out, corners=CORNERS, samples=OVL_SAMPLES):
         for k in range(1, samples + 1):
             log = Path(out) / "spec" / "overload" / f"{c}_sample_{k}" / "run.log"
             f = figures(log) if log.exists() else {}
-            need = ["t_recover_us", "resid_mv"] + [f"t_recover_{x}_us" for x in OVL_CASES]
+            need = ["t_recover_us", "resid_mv"] + [f"t_recover_{x}_us" for x in OVL_CASES] + \
+                   [f"resid_{x}_mv" for x in OVL_CASES]
             if any(n not in f for n in need):
                 failures.append(f"{c} overload sample {k}: no value ({log})")
                 rows.append(f"| {k} | failed | | |")
                 continue
-            worst_case = max(OVL_CASES, key=lambda x: f[f"t_recover_{x}_us"])
+            # the case that sets the sample's figure: the latest recovery, then the largest residue
+            worst_case = max(OVL_CASES, key=lambda x: (f[f"t_recover_{x}_us"], f[f"resid_{x}_mv"]))
             recs.append((f["t_recover_us"], k)); resids.append((f["resid_mv"], k))
             flag = "" if f["t_recover_us"] <= ONE_PERIOD_US + 0.05 else " (beyond one period)"
             rows.append(f"| {k} | {f['t_recover_us']:.1f}{flag} | {worst_case} | {f['resid_mv']:.3f} |")
@@ -76,7 +78,7 @@ def overload_record(out, corners=CORNERS, samples=OVL_SAMPLES):
             r_worst, k_r = max(resids)
             late = sum(1 for v, _ in recs if v > ONE_PERIOD_US + 0.05)
             summary.append(f"| {c} | {len(recs)} | {t_worst:.1f} (sample {k_t}) | {r_worst:.3f} (sample {k_r}) | {late} |")
-        body += [f"## overload, {c}", "", "| sample | t_recover (us) | its case | residue at 19.4 us (mV) |",
+        body += [f"## overload, {c}", "", "| sample | t_recover (us) | worst case | residue at 19.4 us (mV) |",
                  "|---|---|---|---|", *rows, ""]
     return summary, body, failures
 

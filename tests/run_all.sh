@@ -17,6 +17,9 @@ mkdir -p build/tests
 # the crossings record's generator: margins, misses and failures on a made-up values.csv
 check crossings python3 -m unittest tests/test_crossings.py
 
+# the mismatch record's overload table: worst sample and case, late samples, missing and garbled logs
+check mismatch python3 -m unittest tests/test_mismatch.py
+
 # the real-number model (model/risvma_model.sv, first cut): known answers in Icarus
 check model bash tests/model/run.sh
 
