@@ -366,8 +366,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     and ff: cm_pm 93.8, 86.9, 101.8 deg (87.2 to 93.2 before, 89.3 at tt); pm 89.2, 99.2, 85.9
     deg (unchanged); peak_ratio 7.44, 7.62, 7.07 (6.89 to 7.68 before, 7.39 at tt); settle 2.32,
     4.17, 2.91 us (2.33 to 4.14 before); gain 19.983, 19.979, 19.987 (19.98 to 19.99 before);
-    idd at tt 12.36 uA (12.07 before); output common mode -5.1, -2.0, -9.6 mV. The drawn VMA (layout/vma.tcl) does not have the change yet, so
-    the rows on the extracted core still show the first cut.
+    idd at tt 12.36 uA (12.07 before); output common mode -5.1, -2.0, -9.6 mV; startup 50.5 us
+    and final error 0.10, 0.06% at ss and ff in the worst of the seven cases (entry 46). The drawn
+    VMA (layout/vma.tcl) does not have the change yet, so the rows on the extracted core still
+    show the first cut. A second cause remains at ss (entry 48).
 46. **Start-up and overload benched in one order and one shape (review R22).** The startup bench
     ramped vcm and the bench current with the supply only, and the overload bench drove both
     inputs together. Fix: startup runs seven cases in one deck (the supply from 10 to 20 us; vcm
@@ -396,3 +398,24 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     runs), whose `set ngbehavior=hsa` changes how the kit's mismatch parameters are drawn. Fix:
     copies of a run are started with SPICE_USERINIT_DIR pointing at that folder; the figures then
     match the logged run to the printed digit.
+48. **Two samples of 30 at ss still recover one period late after entry 45's change: the next
+    stage's sampler is too slow at ss** (`signoff sim runs/mismatch.toml overload --corner ss
+    --samples 30 -j 1`, schematic, the netlists of 1b460dd: samples 14 and 17 read 39.4 us,
+    residues 2.81 and 1.60 mV, in the cases that drive outp to a rail: vdd, neg, inp_gnd, inn_vdd).
+    Cause, from sample 14's waveforms (its deck copied with the inner nodes saved, entry 47): the
+    VMA's output is settled (outn within 0.3 mV of its final value at the end of the first phase
+    2), but the next stage's held sample hn is not: hn - outn is 88, 38, 14, 4.4 and 1.9 mV at 3,
+    5, 7, 9 and 9.9 us into that phase, a time constant of about 1.9 us, where hp follows outp
+    within 0.5 mV from 5 us on. benches/stage.inc's sampler is a minimum kit transmission gate (W =
+    0.42, L = 0.15) on 1 pF: at ss (1.62 V, 0 C), with outn at 0.70 V in this draw, both its
+    devices are near cut-off (the nfet's body effect, the pfet's source below its threshold), about
+    2 MOhm, so after an overload leaves the held sample at a rail it needs more than one phase to
+    come back; how slow depends on the level where the draw puts outn. The first cut of the VMA
+    gives 5.2 mV on the same sample (a time constant of 2.5 us). Not fixed here: the sampler stands
+    for the next stage and lives in the benches' shared part (stage.inc's note says "tens of kOhm,
+    tau well under 1 us", which does not hold here); a sampler that tracks a full-scale change
+    within its phase at ss (a wider or lvt switch, or a bootstrapped one) changes every clocked
+    bench's load and pedestal, and is the next stage's design. The held samples also carry about
+    0.3 mV of numerical ringing (the floating 1 pF under trapezoidal integration: in ff sample 2
+    the third read after four of the eight overloads sits 0.29 mV above the others on both
+    outputs), a floor under the 1 mV line.
