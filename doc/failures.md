@@ -398,24 +398,28 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     runs), whose `set ngbehavior=hsa` changes how the kit's mismatch parameters are drawn. Fix:
     copies of a run are started with SPICE_USERINIT_DIR pointing at that folder; the figures then
     match the logged run to the printed digit.
-48. **Two samples of 30 at ss still recover one period late after entry 45's change: the next
+48. **Three samples of 30 at ss still recover one period late after entry 45's change: the next
     stage's sampler is too slow at ss** (`signoff sim runs/mismatch.toml overload --corner ss
-    --samples 30 -j 1`, schematic, the netlists of 1b460dd: samples 14 and 17 read 39.4 us,
-    residues 2.81 and 1.60 mV, in the cases that drive outp to a rail: vdd, neg, inp_gnd, inn_vdd).
-    Cause, from sample 14's waveforms (its deck copied with the inner nodes saved, entry 47): the
-    VMA's output is settled (outn within 0.3 mV of its final value at the end of the first phase
-    2), but the next stage's held sample hn is not: hn - outn is 88, 38, 14, 4.4 and 1.9 mV at 3,
-    5, 7, 9 and 9.9 us into that phase, a time constant of about 1.9 us, where hp follows outp
-    within 0.5 mV from 5 us on. benches/stage.inc's sampler is a minimum kit transmission gate (W =
-    0.42, L = 0.15) on 1 pF: at ss (1.62 V, 0 C), with outn at 0.70 V in this draw, both its
-    devices are near cut-off (the nfet's body effect, the pfet's source below its threshold), about
-    2 MOhm, so after an overload leaves the held sample at a rail it needs more than one phase to
-    come back; how slow depends on the level where the draw puts outn. The first cut of the VMA
-    gives 5.2 mV on the same sample (a time constant of 2.5 us). Not fixed here: the sampler stands
-    for the next stage and lives in the benches' shared part (stage.inc's note says "tens of kOhm,
-    tau well under 1 us", which does not hold here); a sampler that tracks a full-scale change
-    within its phase at ss (a wider or lvt switch, or a bootstrapped one) changes every clocked
-    bench's load and pedestal, and is the next stage's design. The held samples also carry about
-    0.3 mV of numerical ringing (the floating 1 pF under trapezoidal integration: in ff sample 2
-    the third read after four of the eight overloads sits 0.29 mV above the others on both
+    --samples 30 -j 1`, schematic, the netlists of 1b460dd: samples 14, 17 and 30 read 39.4 us,
+    residues 2.81, 1.60 and 6.61 mV, each in the cases that drive outp to a rail: vdd, neg,
+    inp_gnd, inn_vdd; the other 27 samples 19.4 us, residues 0.02 to 0.37 mV. At ff the same run
+    was stopped after 13 samples, all 19.4 us, worst residue 0.30 mV. On the extracted core,
+    `signoff sim signoff/risvma.toml overload --corner ss --samples 8` with the eight-case bench
+    gave 19.4 us in every sample, worst residue 0.14 mV.) Cause, from sample 14's waveforms (its
+    deck copied with the inner nodes saved, entry 47): the VMA's output is settled (outn within 0.3
+    mV of its final value at the end of the first phase 2), but the next stage's held sample hn is
+    not: hn - outn is 88, 38, 14, 4.4 and 1.9 mV at 3, 5, 7, 9 and 9.9 us into that phase, a time
+    constant of about 1.9 us, where hp follows outp within 0.5 mV from 5 us on. benches/stage.inc's
+    sampler is a minimum kit transmission gate (W = 0.42, L = 0.15) on 1 pF: at ss (1.62 V, 0 C),
+    with outn at 0.70 V in this draw, both its devices are near cut-off (the nfet's body effect,
+    the pfet's source below its threshold), about 2 MOhm, so after an overload leaves the held
+    sample at a rail it needs more than one phase to come back; how slow depends on the level where
+    the draw puts outn and on the threshold draws of the sampler's own minimum devices. The first
+    cut of the VMA gives 5.2 mV on the same sample (a time constant of 2.5 us). Not fixed here: the
+    sampler stands for the next stage and lives in the benches' shared part (stage.inc's note says
+    "tens of kOhm, tau well under 1 us", which does not hold here); a sampler that tracks a
+    full-scale change within its phase at ss (a wider or lvt switch, or a bootstrapped one) changes
+    every clocked bench's load and pedestal, and is the next stage's design. The held samples also
+    carry about 0.3 mV of numerical ringing (the floating 1 pF under trapezoidal integration: in ff
+    sample 2 the third read after four of the eight overloads sits 0.29 mV above the others on both
     outputs), a floor under the 1 mV line.
