@@ -104,7 +104,7 @@ Magic's rules, LVS matched):
 
 | cell | size (um) | area (um2) | own row | limit | figures (tt, ss, ff) |
 |---|---|---|---|---|---|
-| vma | 140.5 x 110.1 | 15461 | the VMA's own open-loop DC gain, 1.3 pF a side | at least 70 dB | 84.6 to 85.7 dB |
+| vma | 288.3 x 109.9 | 31730 | the VMA's own open-loop DC gain, 1.3 pF a side; its twin nets' capacitances (R27) | at least 70 dB; at most 1 fF | 86.9 to 87.8 dB; inputs 0.10 fF, outputs 0.02 fF |
 | cmfb | 18.9 x 13.7 | 259 | sensed common-mode error at vcmfb | at most 10 mV | 0.76 to 1.88 mV |
 | gaincaps | 163.0 x 142.0 | 23146 | Cs/Cf with the array's parasitics | 19.85 to 20.15 | 20.02 to 20.03 |
 
@@ -137,6 +137,7 @@ Records beyond CI, committed in doc/ with their generators (runs/), failures too
     make attribution # the offset before trim by VMA device group, 100 samples at ss -> doc/attribution.md
     make calibration # 1,000 seeded offsets a corner trimmed by the logic around the model -> doc/calibration.md
     make thd         # the model's THD over 16 periods at five amplitudes -> doc/thd.md
+    make noise       # the noise bench's parts and the noise by device group at tt and ff -> doc/noise.md
     make datasheet   # every row by netlist source (schematic, extracted, model) -> doc/datasheet_rows.md
     make plots       # the datasheet's plots -> doc/plots/ (after make signoff; installs matplotlib in build/venv)
 

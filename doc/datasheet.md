@@ -122,6 +122,36 @@ reach over sigma 5.4 (ss) and 6.3 (ff), worst after trim of 30 samples 190 uV (s
 256 uV at ss, over the 250 uV aim by one sample left 0.85 LSB from zero, and 186 uV at ff:
 the aim holds or misses by one sample in 30, depending on the draw (signoff/pending, trim_aim). The crossings record: doc/crossings.md.
 
+## In-band noise: how it is estimated and where it comes from
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the in-band
+input noise (0.5 to 150 Hz) is an estimate (benches/noise.sp): the amplify-phase network is frozen
+at the clocked stage's phase-2 operating point, its summing nodes' DC paths built from the
+capacitances that the bench measures in the same deck (cs and cf on a copy of the gain
+capacitors, the whole summing node csum of the frozen network; review R25), so that the
+amplifier's noise reaches the output through the circuit's own noise gain csum/cf (23.3 at tt,
+23.6 at ff) at every frequency below the loop's crossover. Its parts, each input-referred:
+
+| part (uVrms) | how | tt | ss | ff |
+|---|---|---|---|---|
+| 1/f, code 32 | .noise, the 1/f generators of every device | 5.45 | 5.28 | 5.74 |
+| 1/f, code 0 (the worst code) | the same with the DAC at its full correction | 5.87 | 5.69 | 6.18 |
+| thermal in band | .noise, the other generators | 0.57 | 0.55 | 0.63 |
+| folded wideband thermal | the thermal noise above the band to 100 MHz, sampled once a period, times sqrt(149.5/25000) | 2.56 | 2.27 | 2.96 |
+| phase-1 reset | 2kT csum/cs^2, folded likewise | 3.00 | 2.68 | 3.43 |
+| next stage's sampler | 2kT/cl over the gain squared, folded likewise | 0.35 | 0.32 | 0.40 |
+| total, the noise row (worst code) | root sum of squares | 7.11 | 6.72 | 7.70 |
+
+From `signoff sim signoff/risvma.toml noise --corner tt,ss,ff` at commit 209efaf, extracted core.
+By device group at ff and code 0 (doc/noise.md, `make noise`): of the 1/f, the PMOS current
+amplifier (A, B, C and its output copy D) and the NMOS current amplifier about 3.4 uV each, the
+NMOS input pair 2.3 and the PMOS pair 1.5 (estimates from the sizes: the record has the run's own
+figures), the bias cell's DAC reference about 2 uV at the DAC's ends only. The PMOS current
+amplifier carried 6.1 of 8.5 uV of 1/f before it was given four times the area (review R26,
+doc/failures.md 58). The stretch row of 6 uVrms is not reachable in this reset-type stage by area:
+the sampled parts alone are 4.55 uV at ff (doc/failures.md 60); the low-noise mode of the
+architecture is to meet it and is not built yet (signoff/pending).
+
 ## Drawn cells
 
 From the GDS that `make layout` writes (bounding boxes read with KLayout) and the cells' own
@@ -130,7 +160,7 @@ LVS matched, each row on the extracted netlist, tt, ss, ff):
 
 | cell | width x height (um) | area (um2) | own row (extracted) |
 |---|---|---|---|
-| vma | 140.48 x 110.05 | 15461 | open-loop DC gain 85.30, 84.57, 85.66 dB (at least 70) |
+| vma | 288.31 x 109.93 | 31730 | open-loop DC gain 87.52, 86.89, 87.82 dB (at least 70); input and output twin nets' capacitances within 0.09 and 0.02 fF (at most 1, tt) |
 | cmfb | 18.92 x 13.70 | 259 | sensed common-mode error 0.94, 0.76, 1.88 mV (at most 10) |
 | gaincaps | 163.00 x 142.00 | 23146 | Cs/Cf 20.027, 20.024, 20.031 (19.85 to 20.15) |
 
@@ -188,7 +218,8 @@ each, the CMFB inverting mirror 0.5 uA.
 | circuit type | Type-II | Type-I with the Fig. 3(d) smoother | the specification names Type-I; the smoother guards the cross-coupled pair against latch after cut-off (review R5) |
 | A, B (NMOS) | minimum length | A = B, W/L = 20 at L = 4 (320 um^2); C, D and the composite load at L = 4 with their W/L | rule (18) A = B; L = 4 for 1/f noise (at L = 1 these devices gave the largest in-band noise; L = 2 left 11.9 uV at ff) and matching; the lower mirror pole is checked by the loop bench's phase margin |
 | C (NMOS) | C = 1 of A = 4, B = 3 | W/L = 2.4 (D/C = 4.2) | k_AB = 1 + D/C = 5.2 in weak inversion by eq. (6); the NMOS path's moderate inversion at ss takes it down to about 3.5 times the input, so the weaker direction keeps >= 6 times quiescent at ss |
-| PMOS A, B, C, D | - | regular Vt, 2 um fingers at L = 1: A = B = 10, D = 5, C = 2 fingers | narrow PMOS in this kit carry far more than W says, so every ratio is made of whole equal fingers; as lvt at L = 0.5 they made 40% of the offset variance before trim, regular Vt at L = 1 matches 1.9 times better for the area (review R18, doc/failures.md 18) |
+| PMOS A, B, C, D | - | regular Vt, 2 um fingers at L = 2: A = B = 20, D = 10, C = 4 fingers (40/2, 20/2, 8/2); the composite load likewise | narrow PMOS in this kit carry far more than W says, so every ratio is made of whole equal fingers; as lvt at L = 0.5 they made 40% of the offset variance before trim, regular Vt matches 1.9 times better for the area (review R18, doc/failures.md 18); at L = 1 they carried 6.1 of the 8.5 uV of in-band 1/f at ff, at four times the area (L = 2, twice the fingers) 3.4 uV (review R26, doc/failures.md 58) |
+| input pairs | - | lvt NMOS and lvt PMOS, each W/L = 80/1 in 16 fingers, 1 uA a side | weak inversion for gm/Id at microamps; lvt for headroom at ss (R7); twice the first cut's area for 1/f (R26: 3.3 and 2.1 uV of 1/f at ff at W = 40); their gates add about 0.3 pF to each summing node, which the noise gain csum/cf carries |
 | composite load (gate of C) | matched load at I_tail | A/2, C/2, B/2 at I_tail/2 on both sides | the same current density as a current amplifier at its peak (review R11) at half the current; a smaller copy (1/8) failed on the PMOS side and at ss (doc/failures.md) |
 | cascodes | minimum length, bias from the paper's reference [27] | L = 1, lvt, gates from a low-voltage self-cascode copy in the bias cell at 0.25 uA each | output resistance for >= 60 dB at ss; the self-cascode keeps the output devices' drains near 0.2 V so they stay saturated at 1.62 V |
 | bias | on chip | a 1 uA bench current into the bias cell; its two copies of it (to the PMOS and NMOS gate lines) at half the current into two-unit diodes, so each unit source still carries 1 uA; the trim DAC's reference is nine NMOS tail units in series on the tail gate line (1/9 of a unit); a start-up helper pulls the DAC's gate line down at power-up | the specification's bench current; the bias and DAC budget line (3.7 uA with the bench current, doc/failures.md 22, 30); the DAC's step follows I_tail/gm over the corners (review R19, doc/failures.md 19); the helper brings start-up from 90.5 to 110.5 us down to 30.5 us (doc/failures.md 29) |

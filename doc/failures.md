@@ -481,7 +481,6 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     carry about 0.3 mV of numerical ringing (the floating 1 pF under trapezoidal integration: in ff
     sample 2 the third read after four of the eight overloads sits 0.29 mV above the others on both
     outputs), a floor under the 1 mV line.
-
 51. **The CMFB layout's vcm port was a labelled piece of metal2 joined to nothing** (design review of
     the signed-off stage, minor list). Cause: the schematic keeps vcm as a port that no device of
     the cell uses (the stage's output switches reset the outputs to it), and layout/cmfb.tcl drew
@@ -584,4 +583,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     factor) left the same 3.47 mV, so the DC path is not the cause; the cause is not found. The
     fix did not close R23 either: the 30-sample run on its branch still had two samples at ss one
     period late (entry 48). Withdrawn: MCS and MCF as before (`signoff sim signoff/risvma.toml ol
-    --corner ss`: op_err 0.048 mV). R23 stays open (signoff/pending).
+    --corner ss`: op_err 0.049 mV; `signoff sim signoff/risvma.toml trim --corner ss --samples 8`:
+    offset after trim at most 139 uV, trim_rounding -0.52 to +0.33 LSB, where the same run in CI
+    with the change read 399 uV and -1.22 LSB on sample 6, whose offset before trim the larger
+    stealer had moved to -2.08 mV; `... overload --corner ss --samples 8`: 19.4 us in every sample,
+    recover_margin at most 0.19 mV, where the change had read 39.4 us and 1.03 mV on sample 6).
+    R23 stays open (signoff/pending, recover_one_period).
