@@ -76,8 +76,9 @@ if $vvp_found = 0
 end
 setcs here = `pwd`
 cd $ROOT/build/rtl
-* a 50 ns step cap: the same figures as 20 ns to four digits at tt (201 s against 317 s a run)
-tran 50n 960.5u
+* a 20 ns step cap, as the other whole-stage benches: with 50 ns the ff run stopped at 560 us on a
+* timestep too small (CI on a clean clone of 768542b; doc/failures.md 62)
+tran 20n 960.5u
 cd $here
 let vo = v(hp) - v(hn)
 let vh = 0.5*vddc

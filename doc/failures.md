@@ -589,3 +589,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     stealer had moved to -2.08 mV; `... overload --corner ss --samples 8`: 19.4 us in every sample,
     recover_margin at most 0.19 mV, where the change had read 39.4 us and 1.03 mV on sample 6).
     R23 stays open (signoff/pending, recover_one_period).
+62. **trim_known stopped at ff on a timestep too small.** With a 50 ns step cap (chosen for speed:
+    the same figures as 20 ns to four digits at tt) the ff run of CI on a clean clone of 768542b
+    stopped at 560 us, inside the third search ("Timestep too small; time = 0.00056001"), so its
+    three rows had no value at ff (SIGNOFF ERROR). Fix: the 20 ns cap of the other whole-stage
+    benches (`signoff sim signoff/risvma.toml trim_known --corner ff`: every case at its nearest
+    code, known_scale 0.9993, 407 s with other runs sharing the cores).
