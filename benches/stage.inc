@@ -31,8 +31,10 @@ Xdut vdd 0 inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk ph2d p
 .ic v(cmp)=0 v(xdut.cmpb)={vdd}
 * the next stage's samplers (review R14): a kit transmission gate and a 1 pF kit MIM on each output,
 * tracking in phase 2d and holding from phase 2d's fall; benches read the held samples hp and hn,
-* as the next stage does. 1 pF tracks through even a minimum switch (tens of kOhm, tau well under
-* 1 us of the 10 us phase), and a minimum switch keeps the pedestal it leaves on the sample small.
+* as the next stage does. A minimum switch keeps the pedestal it leaves on the sample small; 1 pF
+* tracks through it within the 10 us phase near vcm, but not always at ss after an overload: with
+* an output near 0.70 V both devices are near cut-off (about 2 MOhm, tau 1.9 us), and a sample held
+* at a rail can take a second period to come back (doc/failures.md 48; the next stage's design).
 XSNp outp ph2d hp 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPp outp ph2db hp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNn outn ph2d hn 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
