@@ -84,8 +84,9 @@ set devices {
 }
 
 # ---- the rows, south to north: name, dummy (type w l), units west to east ("D" a dummy).
-# In the bias rows a dummy only evens the two halves' widths, so that side 1's and side 2's
-# devices (MPIM1/2, MIM1/2) sit at mirrored places.
+# In the bias rows a dummy pads the shorter half's width; it does not make side 1's and side 2's
+# devices mirror each other exactly: the PMOS smoother sources MIM1/2 sit about 5 um apart from
+# mirrored places (review R30, not yet mended).
 # A and B pairs in the current amplifiers: each device's two units at mirrored places, so every
 # device's centroid is the row's centre; the input pairs A B B A over B A A B. Sizes follow
 # xschem/vma.sch: the PMOS current amplifier and its load at L = 2 (R26), the pairs 16 fingers.
