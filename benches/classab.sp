@@ -11,8 +11,14 @@
 * settles to; the sweep then holds vcmfb there and the output common mode at vcm (rcm = 2 Ohm),
 * as the closed loop does while the output swings differentially (a loop held closed through the
 * sweep met a DC solution only by gmin stepping at every point). The differential input is swept
-* from -0.8 V to +0.8 V about vcm in 4 mV steps (2 mV steps read peak_ratio 0.06% higher at ss and
-* took twice as long; the zero crossings are interpolated):
+* from -0.4 V to +0.4 V about vcm in 4 mV steps (2 mV steps read peak_ratio 0.06% higher at ss and
+* took twice as long; the zero crossings are interpolated). In operation the pins see at most about
+* 45 mV differential, at the start of a phase 2 with a full-scale input (50 mV times Cs over the
+* summing node's 8.2 pF); +-0.4 V is nine times that. The current still rises slowly beyond: the
+* former +-0.8 V sweep read each peak 0.5 to 0.8% higher (peak_ratio 8.055 against 8.016 at ss,
+* `signoff sim signoff/risvma.toml classab --corner ss`, extracted core) and took about twice as
+* long, half of its points needing gmin stepping (doc/failures.md 65). A narrower sweep can only
+* read a smaller peak, never a larger one.
 *   vod = 0      outputs at vcm: swept up and back down (the hysteresis and the quiescent point)
 *   vod = -0.5 V and +0.5 V   outputs at vcm -+ 0.25 V and vcm +- 0.25 V, the ends of the settle
 *                row's 1 V differential step, where slewing begins: swept up once each
@@ -99,7 +105,7 @@ while k lt 3
   alterparam sel = 0
   alterparam rcm = 2
   reset
-  dc Vd -0.8 0.8 0.004
+  dc Vd -0.4 0.4 0.004
   let iout_up = i(Vo)
   let iq_up = 0.5*(abs(i(Vrq1)) + abs(i(Vrq2)))
   let iv_up = -i(Vdda)
@@ -116,7 +122,7 @@ while k lt 3
   set xup = $&x_up
   set iqb = $&iq0
   set ivb = $&iv0
-  dc Vd 0.8 -0.8 -0.004
+  dc Vd 0.4 -0.4 -0.004
   let iout_dn = i(Vo)
   let x_dn = 9
   meas dc x_dn when iout_dn=0
@@ -140,7 +146,7 @@ while k lt 3
     alterparam sel = 0
     alterparam rcm = 2
     reset
-    dc Vd -0.8 0.8 0.004
+    dc Vd -0.4 0.4 0.004
     let iout_sw = i(Vo)
     let src_sw = maximum(iout_sw)
     let snk_sw = maximum(-iout_sw)

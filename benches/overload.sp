@@ -6,10 +6,14 @@
 * (inp_gnd) inp at 0 V, (inn_vdd) inn at vdd, (inn_gnd) inn at 0 V. Case c (0 to 7) occupies
 * 60 us + c*ts to 60 us + (c+1)*ts, ts = tov + 60 us; its overload runs from 1 us to tov + 1 us
 * into that slot, 1 us into a phase 1. Clocked at 50 kHz throughout, code 32, cal low.
-* tov = 40 us, two whole periods: every phase 1 resets the summing nodes, the outputs and the CMFB's
-* sense caps, so each overloaded phase 2 starts afresh and only the bias and DAC lines carry state
-* from one period to the next; the held samples after a 40 us and after a 100 us overload agree
-* (doc/failures.md 46), so a longer one adds run time and no case.
+* tov = 20 us, one whole period: it covers the rest of a phase 1 and a whole phase 2 at overload, so
+* the next stage's sampler tracks the overloaded output and holds it. Every phase 1 resets the
+* summing nodes, the outputs and the CMFB's sense caps, so each overloaded phase 2 starts afresh and
+* only the bias and DAC lines and the held samples carry state from one period to the next; the held
+* samples after a 40 us and a 100 us overload agreed (doc/failures.md 46), and after a 20 us and a
+* 40 us one agree within 5 uV in every case at ss (nominal, extracted core; at ff both read within
+* the trapezoidal rule's 0.5 mV of ringing on the floating held samples, doc/failures.md 65), so a
+* longer one adds run time and no case.
 * Each output is judged alone, as the next stage's sampler holds it (hp, hn, 0.4 us after each
 * phase 2 ends; 19.4, 39.4 and 59.4 us after the overload ends), against its value at the last one:
 * t_recover_<case>_us is the time from the overload's end to the first phase-2 end from which on
@@ -21,7 +25,7 @@
 * ref_err_mv is the largest such difference.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/risvma.spice
-.param vd=0.010 vov=0.4 e=5n tov=40u ts={tov+60u} t0=61u
+.param vd=0.010 vov=0.4 e=5n tov=20u ts={tov+60u} t0=61u
 .csparam tovc={tov}
 .csparam tsc={ts}
 
@@ -58,8 +62,8 @@ Vcal cals 0 0
 .save v(hp) v(hn)
 .control
 set num_threads=1
-echo "simulated: overload bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential, then one input at a rail and the other at vcm, 40 us each, then +10 mV, code 32"
-echo "cases: vdd gnd pos neg inp_vdd inp_gnd inn_vdd inn_gnd (one input at a rail, the other at vcm), each overload 40 us"
+echo "simulated: overload bench, whole stage risvma (transistors; netlists as the configuration supplies them: extracted where it gives the cell a layout key, schematic otherwise (the run's cells.spice names each)), inputs to vdd, to 0 V, to +0.4 V and -0.4 V differential, then one input at a rail and the other at vcm, 20 us each, then +10 mV, code 32"
+echo "cases: vdd gnd pos neg inp_vdd inp_gnd inn_vdd inn_gnd (one input at a rail, the other at vcm), each overload 20 us"
 let nc = 8
 let tend = 60u + nc*tsc + 1u
 tran 20n $&tend

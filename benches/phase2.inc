@@ -67,22 +67,24 @@ XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 * reset switch, wiring), which phase2_op.inc measures and sets as the weights cws = cs/csum,
 * cwf = cf/csum and cwp = cp/csum. A resistor from that source then gives the summing node, at
 * every frequency, the transfer the capacitors give it, so the in-band noise gain is the circuit's
-* csum/cf, not a typed one: a larger input pair (more cp) moves it. Until phase2_op.inc measures
-* them, the weights hold the summing nodes at their Cs bottom plates (cws = 1).
+* csum/cf, not a typed one: a larger input pair (more cp) moves it. Until phase2_caps.inc measures
+* them the weights are all zero, which pulls both summing nodes to ground, so a bench that solves
+* the frozen network without measuring them reads nonsense, never a plausible figure (with the
+* former default cws = 1 the vos_op bench read a 50 mV sigma, doc/failures.md 63).
 * vcmfb: vbn + kcm (output CM - vcm - cm1d), where cm1d is the output CM's distance from vcm at the
 * end of phase 1 (the reset switches carry the VMA's current, so the outputs sit a few mV off vcm
 * when Cf and the sense caps take their charge), and kcm = 2 Cc / (2 Cc + C_gate) as the charge sets
 * it in phase 2 (phase2_op.inc sets cm1d and kcm from the clocked transient's own phase-1 end and
 * its phase-1 to phase-2 step; without cm1d the frozen outputs sat 1.4 mV off the clocked ones at
 * ss). The resistors' corners lie a decade or more below the loop's crossover.
-.param cws=1 cwf=0 cwp=0
+.param cws=0 cwf=0 cwp=0
 Etp f_tp 0 vol='{cws}*v(f_bp) + {cwf}*(v(f_outn) - {cm1d}) + {cwp}*v(vcm)'
 Etn f_tn 0 vol='{cws}*v(f_bn) + {cwf}*(v(f_outp) - {cm1d}) + {cwp}*v(vcm)'
 Rdsp f_tp f_sp 10Meg noisy=0
 Rdsn f_tn f_sn 10Meg noisy=0
 Etc f_tc 0 vol='v(f_vbn) + {kcm}*(0.5*(v(f_outp) + v(f_outn)) - v(vcm) - {cm1d})'
 Rdc f_tc f_vcmfb 30Meg noisy=0
-* Measuring the capacitances (bench only; phase2_op.inc runs it once, at 10 kHz):
+* Measuring the capacitances (bench only; phase2_caps.inc runs it once, at 10 kHz):
 * - m_*: a copy of the gain capacitors with every port held by a source: cs is the charge that the
 *   Cs bottom plates, driven in antiphase, put on the held summing node (the capacitance that
 *   stores the signal, without its bottom-plate parasitic), cf the same from the Cf plates (as

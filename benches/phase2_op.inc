@@ -3,7 +3,7 @@
 * stage is driven by phase2.inc at code 32, inputs at vcm); its .control block runs next, in file
 * order. It reads the clocked stage at the end of phase 2 (59.9 us) and of phase 1 (49.9 us), sets
 * the frozen network's kcm and cm1d (phase2.inc) from them, measures the capacitances that set the
-* summing nodes' DC paths (cs, cf, csum at 10 kHz, phase2.inc says how) and sets their weights,
+* summing nodes' DC paths (phase2_caps.inc: cs, cf, csum at 10 kHz) and sets their weights,
 * re-solves the frozen network's operating point and prints op_err_mv, the worst distance of outp,
 * outn, sp, sn and vcmfb from the clocked values, with op_outp_v and op_vcmfb_v. It also prints
 * cs_pf, cf_pf, cp_pf, csum_pf, cl_pf (the next stage's sampler) and ng_dc = csum/cf, the noise gain
@@ -27,39 +27,9 @@ alterparam kcm = $&kcm_meas
 let cm1d_meas = 0.5*(p1_outp + p1_outn) - p1_vcm
 print cm1d_meas
 alterparam cm1d = $&cm1d_meas
-* the capacitances: the copies m_* and, with the outputs shorted, the frozen summing nodes
-alterparam rmsh = 1e-3
-alterparam amj = 1
-reset
-save i(vmsp) i(vmsq) i(vmcl) v(f_sp) v(f_sn)
-ac lin 1 10k 10k
-set p_cap = $curplot
-let wm = 2*pi*10e3
-let cs_m = real(imag(i(vmsp))/(0.5*wm))
-let cf_m = real(imag(i(vmsq))/(0.5*wm))
-let cl_m = real(-imag(i(vmcl))/wm)
-let csum_m = real(imag(2/(v(f_sp) - v(f_sn)))/wm)
-let cp_m = csum_m - cs_m - cf_m
-let cs_pf = cs_m*1e12
-let cf_pf = cf_m*1e12
-let cp_pf = cp_m*1e12
-let csum_pf = csum_m*1e12
-let cl_pf = cl_m*1e12
-print cs_pf cf_pf cp_pf csum_pf cl_pf
-if cs_m le 0 or cf_m le 0 or cp_m le 0 or cl_m le 0
-  echo "ERROR: a measured capacitance is not positive (cs, cf, cp = csum - cs - cf, cl)"
-  quit 1
-end
-let cws_m = cs_m/csum_m
-let cwf_m = cf_m/csum_m
-let cwp_m = cp_m/csum_m
-let ng_dc = csum_m/cf_m
-print ng_dc
-alterparam cws = $&cws_m
-alterparam cwf = $&cwf_m
-alterparam cwp = $&cwp_m
-alterparam rmsh = 1e15
-alterparam amj = 0
+.endc
+.include phase2_caps.inc
+.control
 reset
 op
 let e1 = abs(v(f_outp) - tran1.c_outp)

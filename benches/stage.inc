@@ -31,13 +31,21 @@ Xdut vdd 0 inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk ph2d p
 .ic v(cmp)=0 v(xdut.cmpb)={vdd}
 * the next stage's samplers (review R14): a kit transmission gate and a 1 pF kit MIM on each output,
 * tracking in phase 2d and holding from phase 2d's fall; benches read the held samples hp and hn,
-* as the next stage does. A minimum switch keeps the pedestal it leaves on the sample small; 1 pF
-* tracks through it within the 10 us phase near vcm, but not always at ss after an overload: with
-* an output near 0.70 V both devices are near cut-off (about 2 MOhm, tau 1.9 us), and a sample held
-* at a rail can take a second period to come back (doc/failures.md 48; the next stage's design).
-XSNp outp ph2d hp 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSPp outp ph2db hp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSNn outn ph2d hn 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSPn outn ph2db hn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as the next stage does. The switch is the next stage's, sized as its designer would for its own
+* accuracy: a sample must track a full-scale change within one 10 us phase at every corner. At
+* ss (1.62 V, 0 C) an output near 0.70 V leaves both devices near cut-off (the nfet's body effect,
+* the pfet's source near its threshold): a minimum switch (W = 0.42) read about 2 MOhm there, a
+* 1.9 us time constant, and a sample held at a rail after an overload came back one period late
+* (doc/failures.md 48). At W = 1 (both devices, L = 0.15) the same point is about 0.8 MOhm, a time
+* constant near 0.8 us, twelve of them in the phase; the pedestal it leaves (its channel charge and
+* overlap, a few fC on 1 pF) is common to both sides to first order, and the benches read hp - hn;
+* its signal-dependent part reads as a small gain error of the next stage's sample and in the
+* kickback row (at ss, extracted core: gain 20.034, 20.040, 20.050 and kickback 0.10, 0.27, 0.58 mV
+* at W = 0.42, 1 and 2; doc/failures.md 64).
+* clkgen's block bench loads ph2d and ph2db with the same four gates.
+XSNp outp ph2d hp 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPp outp ph2db hp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNn outn ph2d hn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPn outn ph2db hn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLp hp vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 XCLn hn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1

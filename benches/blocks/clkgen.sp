@@ -60,13 +60,14 @@ Xcm vcm vcm vcmfb vcm vbn ph1 ph1b vdl 0 cmfb
 * phase 1d: Cs bottom plates to vcm
 Xb1 vcm vcm ph1d ph1db vdl 0 tgate
 Xb2 vcm vcm ph1d ph1db vdl 0 tgate
-* phase 2d: Cs bottom plates to the inputs; the next stage's samplers
+* phase 2d: Cs bottom plates to the inputs; the next stage's samplers (their switches as in
+* benches/stage.inc, W = 1)
 Xb3 vcm vcm ph2d ph2db vdl 0 tgate
 Xb4 vcm vcm ph2d ph2db vdl 0 tgate
-XSNp vcm ph2d vcm 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSPp vcm ph2db vcm vdl sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSNn vcm ph2d vcm 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSPn vcm ph2db vcm vdl sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNp vcm ph2d vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPp vcm ph2db vcm vdl sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNn vcm ph2d vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPn vcm ph2db vcm vdl sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * strobe: the comparator; lclk: a logic input
 Vcp cp 0 {vcm+0.005}
 Vcn cn 0 {vcm-0.005}

@@ -595,3 +595,49 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     three rows had no value at ff (SIGNOFF ERROR). Fix: the 20 ns cap of the other whole-stage
     benches (`signoff sim signoff/risvma.toml trim_known --corner ff`: every case at its nearest
     code, known_scale 0.9993, 407 s with other runs sharing the cores).
+63. **The vos_op record read the frozen network at weights that were never measured.** doc/mismatch.md
+    at 82dc96d (`make mismatch`, schematic) gave a 200-sample sigma of 49.7 mV (ss) and 51.5 mV (ff)
+    against 811 and 800 uV over the trim bench's 30 samples. Cause: since 209efaf (R25) the frozen
+    phase-2 network's summing-node DC paths take their weights from capacitances that
+    phase2_op.inc measures after the clocked transient; the vos_op bench runs no transient and
+    included phase2.inc alone, so the default weights (cws = 1) held each summing node at its Cs
+    bottom plate, with no DC feedback: the stage was open loop. Fix: the measurement (AC at 10 kHz
+    on copies of the gain capacitors and on the frozen summing nodes) is its own file,
+    benches/phase2_caps.inc, which phase2_op.inc includes and vos_op includes directly; phase2.inc's
+    default weights are now zero, which pulls both summing nodes to ground, so a bench that solves
+    the frozen network without the measurement reads nonsense, never a plausible figure. After:
+    `signoff sim runs/mismatch.toml vos_op --corner tt --samples 4`: sigma 491 uV, gain_op 19.97 to
+    19.99, ng_dc 22.03 (the ol bench's at tt); the 200-sample record is in doc/mismatch.md.
+64. **R23: the next stage's sampler was too slow at ss, and is sized now** (entry 48's cause). The
+    sampler in benches/stage.inc stands for the next stage, which a designer sizes for its own
+    accuracy: its held sample must track a full-scale change within one 10 us phase at every corner.
+    The minimum kit switch (W = 0.42, L = 0.15, about 2 MOhm at ss near 0.70 V, tau 1.9 us) did
+    not, after an overload. Fix: both devices at W = 1 (about 0.8 MOhm there, tau near 0.8 us,
+    twelve time constants in the phase); clkgen's block bench loads ph2d and ph2db with the same
+    gates. The cost, at ss on the extracted core (`signoff sim signoff/risvma.toml gain func
+    --corner ss`, each size run the same way): the switch's signal-dependent charge reads as a gain
+    error of the held sample and in the kickback row: gain 20.034, 20.040 and 20.050 and kick_mv
+    0.10, 0.27 and 0.58 mV at W = 0.42, 1 and 2 (the row allows 1 mV); clkgen_supply 87.0 nA at W = 2
+    (200 allowed). Overload at ss, nominal: worst residue 0.027 mV at 19.4 us. The 30-sample run at
+    ss and ff is in doc/mismatch.md.
+65. **CI took 48 minutes against its 30-minute aim (entry 34 again); what was tried.** Per-run times
+    at ss (`signoff sim signoff/risvma.toml ... --corner ss --samples 0 -j 8`, extracted core):
+    classab 670 s (once for its row and once for the planted C-sized-as-B fault), trim_known 400,
+    startup 290, overload 204 (24 sampled runs in CI), func 180, trim 123 (24 sampled runs), noise
+    117, the rest under 60; comparator_vos 2.8 s a sample, 600 samples. Tried, each against the
+    same bench at ss (nominal, extracted core): (a) the overload bench's 20 ns step cap raised to
+    100 ns: the held samples moved (worst residue 1.26 mV and t_recover 39.4 us against 0.026 mV and
+    19.4 us), so not taken; Gear integration at 100 and 50 ns: residue 0.26 and 0.25 mV; Gear at
+    20 ns: the gnd case's residue 0.18 against 0.026 mV, and at ff one case read 59.4 us: the 20 ns
+    cap and the trapezoidal rule stay. (b) The overload one period long (20 us) in place of two:
+    every case within 5 uV of the 40 us bench at ss, 171 against 226 s: taken (overload.sp says why
+    one period suffices). At ff both lengths scatter by up to 0.5 mV case by case (0.51 against 0.09
+    mV in inn_vdd, 0.16 against 0.24 in pos; ref_err 0.50 and 0.44 mV): trapezoidal ringing on the
+    floating held samples, entry 48's floor, now read at ff. (c) classab: about half of the DC
+    sweeps' points fall back to gmin stepping (192 of 401 in a sweep); itl2 at 200 and 1000 and
+    rshunt = 1e12 changed neither that share nor the time; the sweep narrowed from +-0.8 V to
+    +-0.4 V (nine times what the pins see in operation) reads each peak 0.5 to 0.8% lower
+    (peak_ratio 8.016 against 8.055) in about half the time: taken (classab.sp says why). (d)
+    comparator_vos's trials by `alter` on the input sources in place of alterparam and reset: the
+    same offsets (one sample one 16 uV step apart) in the same time, since a sample's time is
+    ngspice's start and the kit's models: not taken.
