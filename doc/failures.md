@@ -640,4 +640,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     (peak_ratio 8.016 against 8.055) in about half the time: taken (classab.sp says why). (d)
     comparator_vos's trials by `alter` on the input sources in place of alterparam and reset: the
     same offsets (one sample one 16 uV step apart) in the same time, since a sample's time is
-    ngspice's start and the kit's models: not taken.
+    ngspice's start and the kit's models: not taken. (e) signoff starts a configuration's runs in
+    its rows' order (the locked file's first) on as many workers as cores, and trim_known's rows
+    stood last, so its three runs of about 400 s began after the 600 comparator_vos samples and
+    ran alone at the end: its rows now open the project's own rows.
