@@ -9,7 +9,13 @@
 * p_cap keeps cs_m, cf_m, cp_m, csum_m, cl_m in farads. Adds i(vmsp) i(vmsq) i(vmcl) v(f_sp) v(f_sn)
 * to the saved vectors; ends with reset, so the next analysis takes the weights.
 .control
-* the copies m_* and, with the outputs shorted, the frozen summing nodes
+* the copies m_* and, with the outputs shorted, the frozen summing nodes. The summing node's
+* capacitance depends on where it sits (the VMA's gates): during the measurement the DC paths hold
+* both summing nodes at vcm (cwp = 1), where the stage holds them; with the weights all zero they
+* sat at ground and cp read 0.571 against 0.741 pF at tt, the noise row 2.3% low (doc/failures.md 63)
+alterparam cws = 0
+alterparam cwf = 0
+alterparam cwp = 1
 alterparam rmsh = 1e-3
 alterparam amj = 1
 reset

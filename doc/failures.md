@@ -607,7 +607,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     default weights are now zero, which pulls both summing nodes to ground, so a bench that solves
     the frozen network without the measurement reads nonsense, never a plausible figure. After:
     `signoff sim runs/mismatch.toml vos_op --corner tt --samples 4`: sigma 491 uV, gain_op 19.97 to
-    19.99, ng_dc 22.03 (the ol bench's at tt); the 200-sample record is in doc/mismatch.md.
+    19.99; the 200-sample record is in doc/mismatch.md. The zero default then broke the
+    measurement itself, found by the low-noise mode's estimate: the summing node's capacitance
+    depends on where the VMA's gates sit, and with every weight at zero the nodes sat at ground while
+    it was measured, so cp read 0.571 against 0.741 pF at tt and the noise row's continuous-time part
+    2.3% low (5.359 against 5.483 uV). Fix: phase2_caps.inc holds both summing nodes at vcm for the
+    measurement (cwp = 1), where the stage holds them: `signoff sim signoff/risvma.toml noise
+    --corner tt`: cp 0.749 pF, ng_dc 23.36, 1/f 5.459 uV (5.452 in doc/noise.md at 17b592a).
 64. **R23: the next stage's sampler was too slow at ss, and is sized now** (entry 48's cause). The
     sampler in benches/stage.inc stands for the next stage, which a designer sizes for its own
     accuracy: its held sample must track a full-scale change within one 10 us phase at every corner.
