@@ -29,6 +29,9 @@ check model_fit python3 -m unittest tests/model/test_fit.py
 # the noise bench's 1/f split and per-device sums (benches/noise_parts.py): known answers, garbled input
 check noise_parts python3 -m unittest tests/noise/test_noise_parts.py
 
+# the low-noise mode estimate's double-sampling residue (benches/noise_lnm_cds.py): known answers
+check noise_lnm_cds python3 -m unittest tests/noise/test_noise_lnm_cds.py
+
 # the extracted VMA's twin-net capacitance comparison (benches/blocks/vma_symcap.py)
 check vma_symcap python3 -m unittest tests/blocks/test_vma_symcap.py
 
