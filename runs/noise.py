@@ -28,6 +28,9 @@ CORNERS = ["tt", "ff"]
 CODES = [("32", "noise_band_c32.txt"), ("0", "noise_band_c0.txt")]
 RUN = ROOT / "build" / "signoff" / "risvma.sim.noise" / "spec" / "noise"
 OUT = ROOT / "doc" / "noise.md"
+# Sections written by hand after the generated part (the low-noise mode's estimate, which its own
+# deck makes): kept as they are when the record is written again, from the first such heading on.
+KEPT = ["## The low-noise mode: the estimate before building (issue part 1)"]
 # VMA device groups (schematic names, build/xschem/vma.spice): the PMOS current amplifier is
 # A, B, C and its output copy D (MPO), with its composite load; the smoother's sources apart.
 VMA_GROUPS = [
@@ -162,8 +165,15 @@ def main(argv):
             rec[c] = corner_record(c, vma_sch)
     except (OSError, RecordError, noise_parts.DumpError, fit.FitError) as e:
         sys.exit(f"noise: {e}")
-    OUT.write_text(render(rec, commit + (" with uncommitted changes" if dirty else ""), " ".join(cmd)))
+    OUT.write_text(render(rec, commit + (" with uncommitted changes" if dirty else ""), " ".join(cmd))
+                   + kept(OUT.read_text() if OUT.exists() else ""))
     print(f"wrote {OUT.relative_to(ROOT)}")
+
+
+def kept(text):
+    """The hand-written sections of the old record (KEPT), from the first one on, or ''."""
+    at = [i for i in (text.find("\n" + h + "\n") for h in KEPT) if i >= 0]
+    return "\n" + text[min(at) + 1:] if at else ""
 
 
 def uv(x2, g):
