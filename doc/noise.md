@@ -52,3 +52,131 @@ continuous-time part above (within 1%, checked).
 | comparator | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | bench sources and the clocked stage (through vcm) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | VMA dummies | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+
+## The low-noise mode: the estimate before building (issue part 1)
+
+Written by hand (runs/noise.py keeps this section when it writes the record above again). The
+low-noise mode (pin lnm = 1, architecture "Modes", review R31 and R36) is not built; this is the
+estimate of its in-band input noise from frozen networks, before anything is built. It is not a
+periodic noise analysis (ngspice has none) and not a bench of the mode's circuit.
+
+**What made the figures.** benches/noise_lnm_est.sp with benches/phaseZ.inc and
+benches/noise_lnm_cds.py (each file's header says what it is and is not), as committed at e2d1a90
+on the product cells of d833463, run as `signoff sim build/est.toml noise_lnm_est --corner tt --out
+build/est_tt`, and the same with `--corner ss --out build/est_ss` and `--corner ff --out
+build/est_ff`; build/est.toml is a copy of signoff/risvma.toml with one [[bench]] entry for the
+deck (no rows; not committed). The VMA, the CMFB and the gain capacitors were simulated from their
+extracted layouts (Magic, C only), inv, bias, trimdac, tgate, comparator and clkgen from their
+schematics (each run's cells.spice names them); the zero phase's own parts (Cf', its T switch,
+Cf's far-plate switches, the 1 pF loads) are kit MIM devices and the schematic tgate cell placed
+by the bench. Every figure is input-referred, 0.5 to 150 Hz, in uVrms.
+
+**The two networks.**
+- Phase 2: benches/phase2.inc as the noise bench builds it, with one change of measurement. Its
+  summing-node weights come from csum, which phase2_caps.inc measures before any weight is set,
+  that is with both summing nodes pulled to ground and the VMA's input pairs far from their bias
+  (the zero default that failures 63 introduced): cp 0.571 pF at tt. Measured again at the
+  operating point that those weights give (op_err_mv 0.029 mV at tt), cp is 0.741 pF, and the
+  estimate weights phase 2 from that, so that both networks' in-band noise gains are measured
+  alike. With it the phase-2 parts equal this record's table above, made before failures 63:
+  1/f 5.453 and thermal 0.568 at tt (5.452, 0.568 above), 5.745 and 0.634 at ff (5.744, 0.634).
+  With the noise bench's own weights the same deck reads 5.359 at tt, equal to the noise bench's
+  sqrt(vn_flicker^2 + vn_thermal^2) (`signoff sim signoff/risvma.toml noise --corner tt --out
+  build/est_base_tt`: 5.3297 and 0.5560). So the noise row as it stands reads its continuous-time
+  part about 2.3% low; that bench is not changed here.
+- The zero phase (benches/phaseZ.inc): phase 2's frozen network with the Cs bottom plates at vcm
+  (phase-1d switches on, phase-2d switches off), Cf's far plates at vcm through a kit switch each,
+  Cf' on each side from the summing node to the opposite output through its T switch (two tgates
+  on, the middle's tgate to vcm off), and a 1 pF MIM on each output equal to the next stage's
+  sampler. Cf' is one cap_mim_m3_1 of W = L = 12.25 um, the unit that xschem/gaincaps.sch places
+  20 times for Cs and once for Cf and that layout/gaincaps.tcl draws; as a schematic device it
+  measures 0.3075 pF at tt, where the extracted Cf, with the array's wiring, is 0.3212 pF, so the
+  zero phase's feedback factor is about 4% smaller than a drawn spare unit would give it (not run
+  with a drawn unit). Its summing nodes' bench-only DC paths follow phase2.inc's scheme with the
+  zero phase's own measured capacitances: (cs v(bp) + cf v(fp) + cf' (v(out) - cm1d) + cp v(vcm))
+  / csum_z, csum_z measured on this network at 10 kHz with the outputs shorted (7.838 pF at tt:
+  Cs, Cf, Cf', the T switch and the rest), cf' on a copy of the unit.
+- The sample that the zero phase leaves is the charge each summing node keeps as the T switch
+  opens, q = csum' v(s) - cs v(b) - cf v(f) (csum' = csum_z - cf'); phase 2's output carries q/cf,
+  so q/cs at the input, differentially. The deck reads it as a noiseless controlled source (z_q).
+
+**How the parts combine.** The output sample is -vin + (csum/cs)(vos(phase 2) - vos(zero phase))
+at the input. The continuous-time part (1/f and in-band thermal of every device) reaches both
+samples with nearly equal transfers and is differenced dlt = 10 us apart: device by device,
+(A2 - AZ)^2 + A2 AZ w, with w the mean of 4 sin^2(pi f dlt) over phase 2's in-band spectrum
+(benches/noise_lnm_cds.py); a switch that is on in one phase only counts whole. The wideband
+thermal noise above the band is sampled twice, once by each network, each folded into the band as
+the noise bench folds it (times 149.5/25000); their aliases alternate in sign from one multiple of
+the clock to the next, so the two add in power. The reset's kT/C leaves with Cf' and cancels. The
+next stage's sampler counts once.
+
+**The charge noise of Cf''s switch.** As the T switch opens, each summing node keeps the charge
+that the switch's thermal noise has moved through Cf'. Below the loop's crossover the amplifier
+holds the summing node and moves its output instead, so none stays; above it the switch's noise
+drives Cf' in series with the summing node's remaining capacitance (csum', about 7.5 pF) and the
+output's load (cl and more) in series, up to the corner where the switches' resistance meets that
+series capacitance, above 100 MHz. So the charge is kT C_ser with C_ser = cf' in series with
+(csum' in series with cl), about 0.23 pF at tt, not kT Cf' alone and not kT/csum. Referred like
+any charge on the summing node: q/cf at the output, q/cs at the input; two sides in power; folded.
+By hand that is 0.523 uV at tt (the deck's vn_tsw_hand_uvrms); the frozen network, whose T
+switch is the stage's tgate cell, gives its devices' part as 0.493 uV integrated to 10 GHz
+(0.464 uV to 1 GHz, in an earlier run of the same zero-phase network at tt). Only the frozen
+network's figure enters the total, inside the zero phase's folded part.
+
+| part (uVrms unless named) | tt | ss | ff |
+|---|---|---|---|
+| continuous-time in band, phase 2, code 32 (code 0) | 5.483 (5.903) | 5.310 (5.720) | 5.780 (6.220) |
+| continuous-time in band, zero phase, code 32 (code 0) | 5.501 (5.923) | 5.324 (5.736) | 5.802 (6.244) |
+| left by the double sampling: unequal transfers and one-phase switches, code 32 | 0.153 | 0.261 | 0.128 |
+| left by the double sampling: 4 sin^2(pi f dlt), code 32 | 0.016 | 0.015 | 0.017 |
+| left by the double sampling, worse of codes 32 and 0 (vn_ct_cds) | 0.154 | 0.261 | 0.129 |
+| phase 2's folded wideband, to 10 GHz (to 100 MHz) | 2.560 (2.560) | 2.271 (2.271) | 2.957 (2.956) |
+| zero phase's folded wideband, to 10 GHz (to 100 MHz) | 2.665 (2.634) | 2.362 (2.352) | 3.063 (3.018) |
+| of it: Cf''s T switch (by hand, kT C_ser) | 0.493 (0.523) | 0.411 (0.471) | 0.572 (0.595) |
+| of it: the Cs bottom plates' phase-1d switches | 0.401 | 0.627 | 0.347 |
+| of it: Cf's far-plate switches | 0.046 | 0.048 | 0.047 |
+| reset kT/C | cancelled | cancelled | cancelled |
+| next stage's sampler, once | 0.350 | 0.315 | 0.398 |
+| **total, the low-noise mode (vn_lnm)** | **3.716** | **3.302** | **4.278** |
+| margin to the 6 uVrms stretch row | 2.284 | 2.698 | 1.722 |
+| for comparison: normal mode at code 32, the same deck's phase 2 (vn_normal_c32) | 6.746 | 6.362 | 7.337 |
+| cs, cf (pF) | 6.433, 0.321 | 7.246, 0.362 | 5.673, 0.283 |
+| phase 2: csum at its operating point (pF); noise gain csum/cf | 7.496; 23.33 | 8.358; 23.10 | 6.685; 23.60 |
+| zero phase: cf' (pF); csum_z (pF); noise gain csum_z/cf' | 0.3075; 7.838; 25.49 | 0.3482; 8.742; 25.11 | 0.2695; 6.988; 25.93 |
+| zero phase's operating point: outp, outn, vcmfb (V) | 0.89489, 0.89488, 0.57830 | 0.82106, 0.82105, 0.62480 | 0.96175, 0.96174, 0.51718 |
+| vcm (V); the clocked stage's phase-2 vcmfb (V) | 0.89995; 0.5783 | 0.81011; 0.6248 | 0.98982; 0.51719 |
+| zero phase against the clocked stage's phase-2 end (opz_err_mv) | 0.041 | 0.022 | 0.057 |
+| phase 2 against it (op_err_mv) | 0.029 | 0.036 | 0.053 |
+
+**The zero phase's operating point.** At every corner its outputs sit where the clocked stage's
+phase-2 outputs sit (their common mode 5 mV below vcm at tt, 11 mV above at ss, 28 mV below at ff,
+as the output_cm item in signoff/pending says of phase 2), vcmfb within 0.001 mV of phase 2's, and
+opz_err_mv (outputs' common mode, differential output scaled by the two noise gains, summing
+nodes' common mode, vcmfb) at most 0.057 mV: the ordinary state, no latched one. At code 0 the DAC's
+full correction, with no offset to cancel it, splits the zero phase's outputs by 0.2139 V at tt
+against phase 2's 0.1959 V, a ratio of 1.0923, the ratio of the two noise gains (1.0923): the
+zero phase amplifies the same offset by its own gain, as the plan says. This is checked against
+the clocked stage's phase 2, not against a clocked zero phase, which does not exist yet (R35's
+check of op_err at the zero phase's end is for the built mode).
+
+**Against the plan's hand estimate.** The plan has about 4.4 uV at ff (sqrt(2) times 3.1) and
+about 6.3 uV without the zero phase's load. This estimate gives 4.28 uV at ff: it agrees. The zero
+phase's folded part without its T switch's share is 3.01 uV at ff (2.62 tt, 2.33 ss, from the
+printed parts), within 2.5% of phase 2's 2.96 (2.56, 2.27): with the sampler-equal load the zero
+phase has phase 2's bandwidth, as intended, and the T switch's 0.57 uV, the next stage's sampler
+counted once and the 0.13 uV that the double sampling leaves make up the rest. Without the load (a
+copy of the deck and of phaseZ.inc with XzCLp and XzCLn left out, not committed: `signoff sim
+build/est.toml noise_lnm_est_noload --corner ff --out build/est_ff_noload`) the zero phase's folded
+part is 5.39 uV and the total 6.17 uV, over the row: the plan's 6.3 uV, and the reason for the load.
+
+**Verdict.** The stretch row (6 uVrms) is met by this estimate at tt, ss and ff with margin: worst
+4.28 uV at ff, 1.72 uV below the row; the estimate would have to be low by a factor of 1.40 in rms
+(1.97 in power) at ff to miss it. The continuous-time part, 5.8 to 6.2 uV at ff in the normal
+mode, is down to 0.13 uV; what is left is the two samples' wideband noise.
+
+**Not run, not included.** No clocked stage with a reset and a zero phase exists, so nothing here
+checks the mode's timing, its settling within the zero phase, the T switch's charge injection (an
+offset, about 156 uV at the input per fC on one side by the plan's estimate, not noise), the charge
+noise of the switches that bring in the zero phase's load, or the static residue of the offset
+(1/(A0 beta)). No mismatch samples and no crossings were run; codes 32 and 0 only; Cf' is the kit
+unit as a schematic device, not a drawn spare unit of the array.
