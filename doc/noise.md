@@ -89,7 +89,7 @@ by the bench. Every figure is input-referred, 0.5 to 150 Hz, in uVrms.
   Cf' on each side from the summing node to the opposite output through its T switch (two tgates
   on, the middle's tgate to vcm off), and a 1 pF MIM on each output equal to the next stage's
   sampler. Cf' is one cap_mim_m3_1 of W = L = 12.25 um, the unit that xschem/gaincaps.sch places
-  20 times for Cs and once for Cf and that layout/gaincaps.tcl draws; as a schematic device it
+  20 times for Cs and once for Cf a side and that layout/gaincaps.tcl draws; as a schematic device it
   measures 0.3075 pF at tt, where the extracted Cf, with the array's wiring, is 0.3212 pF, so the
   zero phase's feedback factor is about 4% smaller than a drawn spare unit would give it (not run
   with a drawn unit). Its summing nodes' bench-only DC paths follow phase2.inc's scheme with the
@@ -115,13 +115,14 @@ that the switch's thermal noise has moved through Cf'. Below the loop's crossove
 holds the summing node and moves its output instead, so none stays; above it the switch's noise
 drives Cf' in series with the summing node's remaining capacitance (csum', about 7.5 pF) and the
 output's load (cl and more) in series, up to the corner where the switches' resistance meets that
-series capacitance, above 100 MHz. So the charge is kT C_ser with C_ser = cf' in series with
-(csum' in series with cl), about 0.23 pF at tt, not kT Cf' alone and not kT/csum. Referred like
-any charge on the summing node: q/cf at the output, q/cs at the input; two sides in power; folded.
-By hand that is 0.523 uV at tt (the deck's vn_tsw_hand_uvrms); the frozen network, whose T
-switch is the stage's tgate cell, gives its devices' part as 0.493 uV integrated to 10 GHz
-(0.464 uV to 1 GHz, in an earlier run of the same zero-phase network at tt). Only the frozen
-network's figure enters the total, inside the zero phase's folded part.
+series capacitance, above 100 MHz. So the charge's variance is kT C_ser, C_ser = cf' in series with
+(csum' in series with cl): 0.229 pF at tt from the printed cf', csum_z and cl; not kT Cf' alone,
+and not kT/C of the summing node. It is referred like any charge on the summing node: q/cf at the
+output, q/cs at the input; the two sides add in power; folded into the band. By hand that is
+0.523 uV at tt (the deck's vn_tsw_hand_uvrms); the frozen network, whose T switch is the stage's
+tgate cell, gives its devices' part as 0.493 uV integrated to 10 GHz (0.464 uV to 1 GHz: the same
+deck with fw = 1G, run at tt before its limit was raised). Only the frozen network's figure enters
+the total, inside the zero phase's folded part.
 
 | part (uVrms unless named) | tt | ss | ff |
 |---|---|---|---|
