@@ -82,8 +82,10 @@ by the bench. Every figure is input-referred, 0.5 to 150 Hz, in uVrms.
   1/f 5.453 and thermal 0.568 at tt (5.452, 0.568 above), 5.745 and 0.634 at ff (5.744, 0.634).
   With the noise bench's own weights the same deck reads 5.359 at tt, equal to the noise bench's
   sqrt(vn_flicker^2 + vn_thermal^2) (`signoff sim signoff/risvma.toml noise --corner tt --out
-  build/est_base_tt`: 5.3297 and 0.5560). So the noise row as it stands reads its continuous-time
-  part about 2.3% low; that bench is not changed here.
+  build/est_base_tt`: 5.3297 and 0.5560). So the noise row read its continuous-time part about
+  2.3% low at d833463; since 07a96bf phase2_caps.inc holds the summing nodes at vcm while it
+  measures them (failures 63), and the noise bench reads 1/f 5.459 uV at tt again
+  (`signoff sim signoff/risvma.toml noise --corner tt`, extracted core).
 - The zero phase (benches/phaseZ.inc): phase 2's frozen network with the Cs bottom plates at vcm
   (phase-1d switches on, phase-2d switches off), Cf's far plates at vcm through a kit switch each,
   Cf' on each side from the summing node to the opposite output through its T switch (two tgates
