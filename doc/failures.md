@@ -613,7 +613,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     it was measured, so cp read 0.571 against 0.741 pF at tt and the noise row's continuous-time part
     2.3% low (5.359 against 5.483 uV). Fix: phase2_caps.inc holds both summing nodes at vcm for the
     measurement (cwp = 1), where the stage holds them: `signoff sim signoff/risvma.toml noise
-    --corner tt`: cp 0.749 pF, ng_dc 23.36, 1/f 5.459 uV (5.452 in doc/noise.md at 17b592a).
+    --corner tt`: cp 0.749 pF, ng_dc 23.36, 1/f 5.459 uV (5.452 in doc/noise.md at 17b592a). The
+    vos_op sigma over its 200 samples moved 2.6%: 1084 uV (ss) and 1115 uV (ff) at 07a96bf against
+    1055 and 1088 at ffedd67 (`signoff sim runs/mismatch.toml vos_op --corner ss,ff --samples 200`,
+    schematic; the record at ffedd67 was committed in 273c40b, whose message does not name it).
 64. **R23: the next stage's sampler was too slow at ss, and is sized now** (entry 48's cause). The
     sampler in benches/stage.inc stands for the next stage, which a designer sizes for its own
     accuracy: its held sample must track a full-scale change within one 10 us phase at every corner.
