@@ -11,14 +11,22 @@
 * settles to; the sweep then holds vcmfb there and the output common mode at vcm (rcm = 2 Ohm),
 * as the closed loop does while the output swings differentially (a loop held closed through the
 * sweep met a DC solution only by gmin stepping at every point). The differential input is swept
-* from -0.4 V to +0.4 V about vcm in 4 mV steps (2 mV steps read peak_ratio 0.06% higher at ss and
-* took twice as long; the zero crossings are interpolated). In operation the pins see at most about
-* 45 mV differential, at the start of a phase 2 with a full-scale input (50 mV times Cs over the
-* summing node's 8.2 pF); +-0.4 V is nine times that. The current still rises slowly beyond: the
-* former +-0.8 V sweep read each peak 0.5 to 0.8% higher (peak_ratio 8.055 against 8.016 at ss,
-* `signoff sim signoff/risvma.toml classab --corner ss`, extracted core) and took about twice as
-* long, half of its points needing gmin stepping (doc/failures.md 65). A narrower sweep can only
-* read a smaller peak, never a larger one.
+* from -0.4 V to +0.4 V about vcm (and back down at vod = 0) as a quasi-static transient: Vd ramps
+* 0.8 V in 10 s (its PWL; op and dc analyses see its dc value, 0), read every 12.5 ms, a 1 mV grid;
+* the zero crossings are interpolated. The stage's time constants are microseconds, so the ramp lags
+* the DC curve by about 15 nV (0.15 uV with 1 s a sweep; the lag would read as hysteresis) and its
+* capacitive currents are pA against the uA read. A dc sweep of the same deck (4 mV steps, until
+* doc/failures.md 66) had its Newton iteration from the previous point fail at 61% of its points at
+* ss and at nearly every point at tt and ff, each such point then solved afresh by dynamic gmin
+* stepping: 370 s at ss against 35 s for the ramp, with the same figures (every one within 0.03%;
+* the ramp's finer grid reads the quiescent current at the crossing nearer a 0.2 mV dc sweep's,
+* 1.09935 and 1.09934 uA at code 0, ss, where the 4 mV sweep read 1.09954). In operation the pins
+* see at most about 45 mV differential, at the start of a phase 2 with a full-scale input (50 mV
+* times Cs over the summing node's 8.2 pF); +-0.4 V is nine times that. The current still rises
+* slowly beyond: the former +-0.8 V sweep read each peak 0.5 to 0.8% higher (peak_ratio 8.055
+* against 8.016 at ss, `signoff sim signoff/risvma.toml classab --corner ss`, extracted core) and
+* took about twice as long, half of its points needing gmin stepping (doc/failures.md 65). A
+* narrower sweep can only read a smaller peak, never a larger one.
 *   vod = 0      outputs at vcm: swept up and back down (the hysteresis and the quiescent point)
 *   vod = -0.5 V and +0.5 V   outputs at vcm -+ 0.25 V and vcm +- 0.25 V, the ends of the settle
 *                row's 1 V differential step, where slewing begins: swept up once each
@@ -35,7 +43,8 @@
 *   peak_ratio   = the smaller of the two, judged by the row
 *   efficiency  = the vcm peak / VMA supply current at the same balance point
 *   hysteresis_mv = gap between the up and down sweeps' zero crossings at vod = 0 (a latch of the
-*                 cross-coupled B pair shows here, review R5 and R11)
+*                 cross-coupled B pair shows here, review R5 and R11; the ramp's lag puts a floor of
+*                 about 1e-5 mV under it)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param kcm=0.86 sel=1 rcm=2Meg vfb=0.6 vod=0 cb5={vdd} cb4=0 cb3=0 cb2=0 cb1=0 cb0=0
 Vdd vdd 0 {vdd}
@@ -49,7 +58,7 @@ Vb2 b2 0 {cb2}
 Vb1 b1 0 {cb1}
 Vb0 b0 0 {cb0}
 Xdac b5 b4 b3 b2 b1 b0 0 idac trimp trimn vdd 0 trimdac
-Vd vd 0 0
+Vd vd 0 dc 0 pwl(0 -0.4 10 0.4 20 -0.4)
 Eip inp 0 vol='{vcm} + v(vd)/2'
 Ein inn 0 vol='{vcm} - v(vd)/2'
 Vo outp outn {vod}
@@ -105,29 +114,32 @@ while k lt 3
   alterparam sel = 0
   alterparam rcm = 2
   reset
-  dc Vd -0.4 0.4 0.004
-  let iout_up = i(Vo)
-  let iq_up = 0.5*(abs(i(Vrq1)) + abs(i(Vrq2)))
-  let iv_up = -i(Vdda)
+* the sweep up (0 to 10 s) and back down (10 to 20 s) as a ramp, not dc sweeps, whose Newton step
+* from the previous point failed at most points (doc/failures.md 66: `signoff sim
+* signoff/risvma.toml classab --corner ss`, 370 s with 1103 gmin-stepping restarts; 35 s as a ramp)
+  tran 12.5m 20 0 12.5m
+  let iout = i(Vo)
+  let iq_t = 0.5*(abs(i(Vrq1)) + abs(i(Vrq2)))
+  let iv_t = -i(Vdda)
   let x_up = -9
   let iq0 = -1
   let iv0 = -1
-  meas dc x_up when iout_up=0
-  meas dc iq0 find iq_up when iout_up=0
-  meas dc iv0 find iv_up when iout_up=0
-  let src_up = maximum(iout_up)
-  let snk_up = maximum(-iout_up)
+  let x_dn = 9
+  meas tran x_up find v(vd) when iout=0 cross=1 from=0 to=10
+  meas tran iq0 find iq_t when iout=0 cross=1 from=0 to=10
+  meas tran iv0 find iv_t when iout=0 cross=1 from=0 to=10
+  meas tran x_dn find v(vd) when iout=0 cross=1 from=10 to=20
+  meas tran src_up max iout from=0 to=10
+  meas tran snk_up min iout from=0 to=10
+  meas tran src_dn max iout from=10 to=20
+  meas tran snk_dn min iout from=10 to=20
   set sup = $&src_up
+  let snk_up = -snk_up
   set kup = $&snk_up
   set xup = $&x_up
   set iqb = $&iq0
   set ivb = $&iv0
-  dc Vd 0.4 -0.4 -0.004
-  let iout_dn = i(Vo)
-  let x_dn = 9
-  meas dc x_dn when iout_dn=0
-  let src_dn = maximum(iout_dn)
-  let snk_dn = maximum(-iout_dn)
+  let snk_dn = -snk_dn
   set xdn = $&x_dn
   set sdn = $&src_dn
   set kdn = $&snk_dn
@@ -146,10 +158,11 @@ while k lt 3
     alterparam sel = 0
     alterparam rcm = 2
     reset
-    dc Vd -0.4 0.4 0.004
+    tran 12.5m 10 0 12.5m
     let iout_sw = i(Vo)
-    let src_sw = maximum(iout_sw)
-    let snk_sw = maximum(-iout_sw)
+    meas tran src_sw max iout_sw from=0 to=10
+    meas tran snk_sw min iout_sw from=0 to=10
+    let snk_sw = -snk_sw
     let pk_sw = 0.5*(src_sw + snk_sw - abs(src_sw - snk_sw))
     if j eq 0
       set pkm = $&pk_sw

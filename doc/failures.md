@@ -653,3 +653,67 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     its rows' order (the locked file's first) on as many workers as cores, and trim_known's rows
     stood last, so its three runs of about 400 s began after the 600 comparator_vos samples and
     ran alone at the end: its rows now open the project's own rows.
+66. **CI's slowest benches (entry 65 again): why classab's dc sweeps fell back to gmin stepping, and
+    what the whole-stage transients spend their time on.** Every run here is `signoff sim` on the
+    extracted core at the named corner, nominal; each variant of a bench is a copy of it
+    (benches/_try_*, not kept) run beside the unchanged bench at the same time, the machine shared
+    with other sessions' runs, so a time compares only with its pair; figures are read from the run
+    logs. (a) classab. Where: at ss the bench's nine dc sweeps (201 points each) logged 1103
+    "Starting dynamic gmin stepping" notes, 61% of their points (367 s); at tt 1563 and at ff 1837
+    notes, nearly every point (589 and 566 s). In ngspice's dc sweep a point is first solved by
+    Newton from the previous one (device voltages extrapolated from the last two points, the matrix
+    refactored in the pivot order of its last ordering); if that fails within itl2, the point is
+    solved afresh from the junction initialisation, which here needs dynamic gmin stepping (about
+    100 Newton iterations lost, then several hundred). A deck copied from the ss run (code 0,
+    outputs at vcm, one sweep; SPICE_USERINIT_DIR set, entry 47) reproduces it: 100 of 201 points
+    over +-0.4 V (27 s, 38716 Newton iterations), 6 of 26 over +-50 mV. What it is not: not the
+    bench's sources (Eip and Ein as linear E sources; Ecm as a plain source at the balance vcmfb;
+    the outputs held by two sources at vcm -+ vod/2 with the differential current read as their
+    difference, in place of Vo and the 2 Ohm resistors; the replica branches removed; the schematic
+    VMA in place of the extracted one: 99 to 110 of 201 each); not a tolerance or a solver option
+    (reltol 1e-2, abstol 1e-9, vntol 1e-4, chgtol 1e-12, bypass 0, itl2 5, gmin 1e-10, gshunt 1e-12,
+    pivtol 1e-6 with pivrel 0.1, Sparse in place of KLU: 6 to 9 of 26, every figure unchanged to the
+    seventh digit, so Newton does not merely miss a tolerance: it does not converge); not the step
+    (0.4 mV steps: 63 of 251, the same share); not a node without a DC path (a 1 GOhm shunt to
+    ground on any one of 31 nodes, trimp, trimn, ca1, ca2, gb1, gb2, cb1, cb2, tn, tp, vbcp, vbcn,
+    dn1, dn2, dp1, dp2, im1, im2, tcm, the DAC's d0, d5, df, dha, dhb and idac, the bias lines and
+    the start-up node su, moves i(Vo) at +50 mV by at most 0.4% and leaves the fallbacks as they
+    were; rshunt = 1e9 on every node leaves 1 but moves the figures 7%, 1e7 none and 40%). What it
+    is: the trim DAC. With the DAC replaced by two current sources at its operating-point currents
+    (2.9 nA into trimp, 367 nA into trimn at code 0) no point falls back (2.1 s against 11 s for
+    +-50 mV); with the bias cell replaced by sources at its node voltages, 7 of 26 still do. Inside
+    the DAC it is the seven steering switches that are off at code 0, whose drains sit on the VMA's
+    trim nodes: MS0P to MS5P (gates at vdd through their inverters, drains on trimp) and MSHBN (gate
+    calb at vdd, drain on trimn). All seven removed: no fallback; their drains moved to a node held
+    at 0.55 V: 2 of 26; their sources moved instead: 7; any subset removed (MS5P; MSHBN; MS0P to
+    MS4P; MS0P): 6 to 10; their junctions removed (ad = as = pd = ps = 0): 5; their gates 0.3 or 0.6
+    V below vdd: 7 and 4. At the failing points each carries Id 1e-31 A, gm 2e-29 S, gds 2e-31 S and
+    2e-15 A of GIDL; trimp and trimn themselves are ordinary nodes (no single shunt moves the
+    figures). From a fresh solution the same points converge directly (three-point sweeps started 8
+    mV before each point: 13 of 26 with no fallback at all), and a transient that ramps through the
+    same points converges at every step, none rejected. So it is numerical, ngspice's continuation
+    from the previous point failing where these near-empty matrix entries join trimp and trimn; the
+    failing node could not be named further (the installed ngspice is stripped and no ngspice source
+    could be fetched to build one that prints it). The formulation that converges: the same sweep as
+    a quasi-static transient. Vd ramps -0.4 to +0.4 V in 10 s and back (a PWL on Vd; op and dc
+    analyses still see its dc value, 0, so the balance op and the model bench's and plots.py's dc
+    sweeps of the same netlist are unchanged), read every 12.5 ms (a 1 mV grid), with the same meas
+    on the same vectors. The stage's time constants are microseconds: the ramp's lag shows as
+    hysteresis of 0.30 uV at 1 s a sweep, 0.014 uV at 10 s and 100 s (sign flipping: grid noise),
+    and a ramp 0.1 s to 100 s long reads the same quiescent current to the seventh digit. Times: ss
+    32 to 42 s (39 s for the committed deck), tt 37 s, ff 37 s, against 367, 589 and 566 s (13 to 16
+    gmin notes left, all in the 18 operating points). Figures, dc against ramp: ss peak_ratio
+    8.01564 / 8.01769 (+0.026%), peak_ratio_vcm_c0, c32, c63 8.11552 / 8.11692, 9.67399 / 9.67373,
+    8.0896 / 8.09166, peak_ratio_swing_c0, c32, c63 8.0397 / 8.04109, 9.61637 / 9.6161, 8.01564 /
+    8.01769, iq_c0, c32, c63 1.09954 / 1.09935, 1.07943 / 1.07946, 1.09835 / 1.09807 uA, every peak
+    current identical to the printed digit, hysteresis_mv 1.1e-8 / 1.4e-5; tt peak_ratio 7.53655 /
+    7.53668, the largest difference 0.0036% (iq_c0 1.13476 / 1.13472); ff 6.78303 / 6.78461, the
+    largest 0.030% (iq_c0 1.16479 / 1.16444), hysteresis 2.7e-8 / 5e-5 mV. Every figure within 0.03%
+    and the hysteresis within 0.05 uV (a latch shows in mV). The differences are the dc sweep's 4 mV
+    grid: the quiescent current has its minimum at the crossing and a straight line across the grid
+    reads it high; a 0.2 mV dc sweep around the crossing reads 1.09934 (code 0) and 1.098055 uA
+    (code 63), where the ramp reads 1.09935 and 1.09807 and the 4 mV sweep 1.09954 and 1.09835. The
+    planted fault c_sized_as_b (its patch on a copy of this tree, `make -s netlists layout-vma
+    rtl`): peak_ratio 5.74011 with the dc sweeps (459 s, 964 fallbacks) and 5.74032 with the ramp
+    (36 s): still below 6, so the fault still fails the row. Taken: benches/classab.sp sweeps by the
+    ramp.
