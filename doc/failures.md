@@ -693,8 +693,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     mV before each point: 13 of 26 with no fallback at all), and a transient that ramps through the
     same points converges at every step, none rejected. So it is numerical, ngspice's continuation
     from the previous point failing where these near-empty matrix entries join trimp and trimn; the
-    failing node could not be named further (the installed ngspice is stripped and no ngspice source
-    could be fetched to build one that prints it). The formulation that converges: the same sweep as
+    failing node could not be named further (the installed ngspice does not print it). The formulation that converges: the same sweep as
     a quasi-static transient. Vd ramps -0.4 to +0.4 V in 10 s and back (a PWL on Vd; op and dc
     analyses still see its dc value, 0, so the balance op and the model bench's and plots.py's dc
     sweeps of the same netlist are unchanged), read every 12.5 ms (a 1 mV grid), with the same meas
