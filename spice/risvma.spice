@@ -9,8 +9,11 @@
 * only their placement. The next stage's sampler (a switch and 1 pF) is the benches' load, not part
 * of the IP; ph2d and ph2db are brought out to open it as phase 2d falls (review R14).
 .subckt risvma vdd vss inp inn outp outn vcm ibias clk cal b5 b4 b3 b2 b1 b0 cmp lclk ph2d ph2db
-* clocks: non-overlapping phases, delayed phases for bottom-plate sampling, strobe and lclk
-Xclk clk cal ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe lclk vdd vss clkgen
+* clocks: non-overlapping phases, delayed phases for bottom-plate sampling, strobe and lclk; lnm
+* tied to vss (normal mode) and the low-noise mode's phases phr..phfb left unconnected until the
+* mode's switches are integrated
+Xclk clk cal vss ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe lclk phr phrb phz phzb phf phfb
++ vdd vss clkgen
 * input select: the signal while cal = 0, vcm while cal = 1 (inputs shorted)
 Xcalb cal calb vdd vss inv
 Xselp inp xp calb cal vdd vss tgate
