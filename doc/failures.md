@@ -650,3 +650,36 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     its rows' order (the locked file's first) on as many workers as cores, and trim_known's rows
     stood last, so its three runs of about 400 s began after the 600 comparator_vos samples and
     ran alone at the end: its rows now open the project's own rows.
+
+## The low-noise mode's clock phases (clkgen)
+
+66. **The first phase-R delay gave 0.19 us whatever the line's length.** A scratch deck of the
+    delay alone (not kept; signoff's tt and ss model headers, run by hand with ngspice) had its
+    switch between a four-pfet line (W 0.42, L 20, gates at vss) and the line's far end x. The
+    line's inner nodes sat at vdd while idle and, each pfet carrying some 70 fF of gate, dumped
+    their charge into x as the switch closed: x reached the detector's threshold in 0.19 us at tt,
+    and 0.25 us and 0.28 us at ss with the pfets at L 8 and L 18. Fix: the switch (RW) at the line's
+    fed end and x held at vss (RR), so the line charges from empty as a distributed RC whose delay
+    grows as the square of its length (four pfets at L 18: 0.42 us at tt, the same scratch deck).
+67. **The kit's pfet at W 0.42, L 20 fails its model check at ss** ("Fatal: Pclm = -0.00102 is
+    not positive" for pshort_model.41, the same scratch deck at ss; the continuous models signoff
+    loads end at L 20.2 um anyway). Fix: the line's pfets at L 17 (seven) and L 18 (the short line).
+68. **The first bench read phase R in the first low-noise period only.** With lnm held at 1 from
+    the start, a scratch copy of the bench at ff read 732 ns in the first period and 631 ns in each
+    of the next three (6 pfets at L 18 then). Cause: RR holds x at vss, but the line's inner nodes
+    drain through its own pfets, whose gates sit at vss, only to about a threshold, so a period that
+    follows a low-noise one starts with charge in the line. Fix: run 2 of benches/blocks/clkgen.sp
+    has two low-noise periods in a row; the rows judge the shorter against the reset's completion
+    and the longer against phase Z's time. Phase R, 7 pfets at L 17, first and next period:
+    1.170 and 0.903 us at tt, 1.748 and 1.227 us at ss, 0.883 and 0.728 us at ff
+    (`signoff sim signoff/risvma.toml clkgen --corner tt|ss|ff`, schematic).
+69. **The reset's residue first read the switch's own opening, and a summing node that no
+    amplifier held.** Read at phR's 50% fall, sp stood 1.03 mV from vcm at tt (scratch copy of the
+    bench); at phR's 90% point still 80 uV at tt and 208 uV at ff: the edge's kick through the
+    switch's overlap capacitance, which begins before phR crosses 90% since phRb leads by a gate.
+    And sp floated in phase 2, so ph1d's kick landed on a node still settling from its own phase-2
+    step: 10 uV was reached 191 ns after phR's rise at tt and 592 ns at ss. Fix: sp read 5 ns
+    before the earlier of phR through 90% and phRb through 10%, and held at vcm in phase 2 by an
+    ideal bench switch, as the amplifier's virtual ground holds it: residue 0.0023, 0.13 and
+    0.0004 uV, 10 uV reached 265, 859 and 164 ns after phR's rise at tt, ss and ff, inside phase R
+    of 903, 1227 and 728 ns (`signoff sim signoff/risvma.toml clkgen --corner tt|ss|ff`, schematic).
