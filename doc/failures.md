@@ -663,9 +663,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     notes, nearly every point (589 and 566 s). In ngspice's dc sweep a point is first solved by
     Newton from the previous one (device voltages extrapolated from the last two points, the matrix
     refactored in the pivot order of its last ordering); if that fails within itl2, the point is
-    solved afresh from the junction initialisation, which here needs dynamic gmin stepping (about
-    100 Newton iterations lost, then several hundred). A deck copied from the ss run (code 0,
-    outputs at vcm, one sweep; SPICE_USERINIT_DIR set, entry 47) reproduces it: 100 of 201 points
+    solved afresh from the junction initialisation, which here needs dynamic gmin stepping (the itl2
+    limit's 50 Newton iterations lost, then a few hundred more). A deck copied from the ss run (code
+    0, outputs at vcm, one sweep; SPICE_USERINIT_DIR set, entry 47) reproduces it: 100 of 201 points
     over +-0.4 V (27 s, 38716 Newton iterations), 6 of 26 over +-50 mV. What it is not: not the
     bench's sources (Eip and Ein as linear E sources; Ecm as a plain source at the balance vcmfb;
     the outputs held by two sources at vcm -+ vod/2 with the differential current read as their
@@ -706,19 +706,65 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     8.0896 / 8.09166, peak_ratio_swing_c0, c32, c63 8.0397 / 8.04109, 9.61637 / 9.6161, 8.01564 /
     8.01769, iq_c0, c32, c63 1.09954 / 1.09935, 1.07943 / 1.07946, 1.09835 / 1.09807 uA, every peak
     current identical to the printed digit, hysteresis_mv 1.1e-8 / 1.4e-5; tt peak_ratio 7.53655 /
-    7.53668, the largest difference 0.0036% (iq_c0 1.13476 / 1.13472); ff 6.78303 / 6.78461, the
-    largest 0.030% (iq_c0 1.16479 / 1.16444), hysteresis 2.7e-8 / 5e-5 mV. Every figure within 0.03%
-    and the hysteresis within 0.05 uV (a latch shows in mV). The differences are the dc sweep's 4 mV
-    grid: the quiescent current has its minimum at the crossing and a straight line across the grid
-    reads it high; a 0.2 mV dc sweep around the crossing reads 1.09934 (code 0) and 1.098055 uA
-    (code 63), where the ramp reads 1.09935 and 1.09807 and the 4 mV sweep 1.09954 and 1.09835. The
-    planted fault c_sized_as_b (its patch on a copy of this tree, `make -s netlists layout-vma
-    rtl`): peak_ratio 5.74011 with the dc sweeps (459 s, 964 fallbacks) and 5.74032 with the ramp
-    (36 s): still below 6, so the fault still fails the row. Taken: benches/classab.sp sweeps by the
-    ramp.
-
-## The low-noise mode's clock phases (clkgen)
-
+    7.53668, the largest difference 0.0036% (iq_c0 1.13476 / 1.13472); ff peak_ratio 6.78303 /
+    6.78461, the largest 0.030% (iq_c0 1.16479 / 1.16444), hysteresis 2.7e-8 / 5e-5 mV. Every figure
+    within 0.03% and the hysteresis within 0.05 uV (a latch shows in mV). The differences are the dc
+    sweep's 4 mV grid: the quiescent current has its minimum at the crossing and a straight line
+    across the grid reads it high; a 0.2 mV dc sweep around the crossing reads 1.09934 (code 0) and
+    1.098055 uA (code 63), where the ramp reads 1.09935 and 1.09807 and the 4 mV sweep 1.09954 and
+    1.09835. The planted fault c_sized_as_b (its patch on a copy of this tree, `make -s netlists
+    layout-vma rtl`): peak_ratio 5.74011 with the dc sweeps (459 s, 964 fallbacks) and 5.74032 with
+    the ramp (36 s): still below 6, so the fault still fails the row. Taken: benches/classab.sp
+    sweeps by the ramp. The model bench's ipeak deck (this netlist, its own dc sweep over +-0.8 V)
+    reads the same with the new Vd line (1.05228e-5 and 1.05223e-5 A, both netlists by hand at ss)
+    and still falls back at 134 of its 321 points (38 s): the same ramp would serve it; not changed
+    here. (b) The whole-stage transients. Where the time goes (`rusage everything` after each tran,
+    ss): overload (701 us) 37776 accepted and 1449 rejected time points where the 20 ns cap alone
+    gives 35050, 3.2 Newton iterations a point, device loading 71% of the time, factoring 11%,
+    solving 3%, truncation 3%, the operating point 357 of 125443 iterations; startup (seven 151 us
+    runs) 56596 and 2089 (52850 at the cap), 3.3 a point, loading 71%; the three benches with the
+    trim logic take many more small steps: trim (281 us) 20275 and 3027 (14050 at the cap), func
+    (341 us) 24440 and 3600 (17050), trim_known (960.5 us) 69533 and 10389 (48025), 3.5 to 3.6
+    iterations a point, loading 59%. In trim 6798 of the 6885 steps under 20 ns lie within 0.5 us
+    after a clock edge, 13389 steps at the cap: the clock generator's, comparator's and DAC's edges,
+    paced by the truncation error. So the 20 ns cap is the step at 93% of overload's and startup's
+    points and two thirds of the others'; a run costs its points times about 3.3 iterations times
+    the load of some 670 kit devices with their body resistor networks (3257 equations). Tried, each
+    against the unchanged bench beside it: (1) overload at ss (unchanged 366 s): `.option bypass=1`
+    303 s, but resid_mv 0.0265 to 4.50 mV, t_recover_us 19.4 to 59.4 and ref_err_mv 0 to 1.37
+    (devices left unevaluated carry stale currents into the floating held samples): not taken;
+    abstol = 1e-10: 362 s, resid within 3.4 uV, ref_err 0.023 mV: no gain, not taken; chgtol =
+    1e-13: 358 s (325 rejected points against 1449), resid_gnd_mv 0.0265 to 0.0130: not taken; trtol
+    = 14: 337 s (-8%), every resid within 7.8 uV at ss, but at ff (292 against 290 s) no gain and
+    the residues move by up to 0.37 mV (resid_mv 0.379 to 0.062, ref_err 0.242 to 0.013: entry 65's
+    ringing floor at ff, which any change of the steps stirs): not taken. (2) overload at ss
+    (unchanged 277 s): a 40 ns cap 228 s (-18%) but every resid 0.05 to 0.09 mV off; trtol = 1 with
+    a 100 ns cap 271 s (6637 rejected), resid_mv 0.333, ref_err 0.20 mV; trtol = 1 with 50 ns 296 s,
+    0.356 and 0.18 mV: not taken; the 20 ns cap stays (entry 65). (3) trim: trtol = 14 changes
+    nothing at all (the same 20275 points and 81815 iterations; with the event-driven d_cosim models
+    in the circuit the option is not used). chgtol = 1e-13: 173 against 225 s at ss (-23%; 16325 and
+    1082 points), 242 against 310 s at ff, and within the tolerances there (ss: vos_before_uv 0.265
+    to 0.398, vos_after_uv 0.265 to 0.397, code 32 both, gain 20.04108 to 20.03999, lsb_uv 292.243
+    to 292.234; ff: vos_before_uv 0.219 to -0.227, vos_after_uv 0.219 to 0.180, code 32, lsb_uv
+    343.09 to 342.62); but the same logs carry "Error: time reversal (...) in Icarus Shim VPI!" (11
+    at ss; the unchanged runs none): ngspice rejects time points that d_cosim has already handed to
+    Icarus, and with four mismatch samples (`--samples 4`, ss) every sample stops on it (4 of 4 runs
+    failed; the unchanged bench's 4 pass): not taken, nor for trim_known (493 against 801 s at ss,
+    known_residual_lsb 0.30087 to 0.30118, code_errors 0 both, but 36 time reversals) or func (262
+    against 319 s, 11 time reversals, and the comparator's switch figures move: cmp_stale_diff_mv
+    0.050 to 0.253, cmp_stale_cm_mv 0.749 to 1.390, cmp_open_ns 56.8 to 48.3, kick_mv 0.273 to
+    0.245). (4) startup (no logic): chgtol = 1e-13, ss 490 against 510 s (-4%, 173916 against 191617
+    iterations), every t_valid the same (30.5 and 50.5 us), final_err_pct 0.20015 to 0.2024 (4.5 uV
+    of the 200 mV output); at ff (471 against 495 s) t_valid_sync_us moves from 30.5 to 10.5 us (one
+    held sample crosses the 1 mV line) and three final_err figures by 0.00015%: not taken. Not
+    tried: Gear (entry 65: it moves the overload's held samples); `.option interp` (it only thins
+    what is written, and the benches' .save keep a few vectors already); noopiter (the operating
+    point is 0.3% of the iterations); breakpoints (each one forces a backward-Euler step and a
+    tenfold cut of the next step, where the sources' own edges already put them). No option or deck
+    change of these meets the tolerances on the whole-stage transients: their time is the 20 ns
+    cap's points, about 3.3 Newton iterations each, and the kit devices' load, and it stays as it
+    was. CI's gain is classab's: its row's run and the c_sized_as_b fault's, each about 330 s at ss,
+    become about 40 s.
 67. **The first phase-R delay gave 0.19 us whatever the line's length.** A scratch deck of the
     delay alone (not kept; signoff's tt and ss model headers, run by hand with ngspice) had its
     switch between a four-pfet line (W 0.42, L 20, gates at vss) and the line's far end x. The
