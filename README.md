@@ -127,13 +127,15 @@ on the GDS that `make layout` writes).
 
 Records beyond CI (generated, committed with their generators, failures too):
 doc/noise.md (`make noise`: the noise bench's parts and the noise by device group at tt and ff,
-codes 32 and 0, extracted core), doc/crossings.md (`make crossings`: every bench at the crossings of
+codes 32 and 0, extracted core; and, written by hand, the low-noise mode's estimate before it is
+built, from frozen phase-2 and zero-phase networks: 3.72, 3.30 and 4.28 uVrms at tt, ss and ff),
+doc/crossings.md (`make crossings`: every bench at the crossings of
 the ranges, at e324d4b: not run again on the present VMA, whose R26 sizes it has not seen; its
 configuration now adds the fastest crossing, ff at 1.98 V and 0 C, and R20's and R21's rows),
-doc/mismatch.md (`make mismatch` at 82dc96d, schematic: worst after trim of 30 samples 164 uV at ss
-and 190 uV at ff, sigma before trim over those 30 samples 811 and 800 uV; the overload's 30 samples:
-3 at ss recover one period late, ff sample 12 gave no value; its 200-sample vos_op column is wrong,
-signoff/pending vos_op_record), doc/calibration.md (`make calibration`, commit 639a8dd: 1,000
+doc/mismatch.md (`make mismatch` at 273c40b, schematic: worst after trim of 30 samples 164 uV at ss
+and 189 uV at ff, sigma before trim over those 30 samples 811 and 800 uV and over 200 samples of the
+vos_op bench 1084 and 1115 uV; the overload's 30 samples at ss and ff all recover in one period, worst
+residue 0.357 and 0.685 mV), doc/calibration.md (`make calibration`, commit 639a8dd: 1,000
 seeded offsets a corner through the model and the logic, 100% within 500 uV, worst 201 uV),
 doc/thd.md (`make thd`, the model's THD sweep) and doc/attribution.md (`make attribution`, the
 offset by device group, before the R18 resizing).
