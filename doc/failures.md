@@ -652,7 +652,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     ngspice's start and the kit's models: not taken. (e) signoff starts a configuration's runs in
     its rows' order (the locked file's first) on as many workers as cores, and trim_known's rows
     stood last, so its three runs of about 400 s began after the 600 comparator_vos samples and
-    ran alone at the end: its rows now open the project's own rows.
+    ran alone at the end: its rows now open the project's own rows. Result, with entry 66's classab
+    ramp: CI on a clean clone of fcbb7ee took 42 min 32 s (risvma's spec 2144 s, faults 365 s
+    against 642), still over the aim. The spec is bound by the processor: about 17,000 s of runs
+    on 8 workers, the overload's 24 mismatch runs 5,690 s of it (ff samples up to 434 s each), the
+    trim bench's 24 runs 3,130 s, comparator_vos's 600 samples 1,650 s, trim_known 1,430 s, the
+    model bench 1,220 s, startup 940 s and clkgen's two modes 640 s (each run's log time less its
+    deck's, in that CI's build folder). Not reached: the rows that carry most of it are locked
+    with their samples (offset, recover), and no option kept the whole-stage transients' figures.
 66. **CI's slowest benches (entry 65 again): why classab's dc sweeps fell back to gmin stepping, and
     what the whole-stage transients spend their time on.** Every run here is `signoff sim` on the
     extracted core at the named corner, nominal; each variant of a bench is a copy of it
