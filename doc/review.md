@@ -60,7 +60,7 @@ the VMA, the CMFB and the gain capacitors extracted, the other cells from their 
 | id | finding (short) | shown by | result now |
 |---|---|---|---|
 | R20 | trim_rounding could not fail: it ran at tt without mismatch | the row trim_rounding on the offset row's 8 samples at tt, ss and ff within +-(0.5 + 0.5) LSB (the DNL allowance: a local step up to 1.5 LSB under dac_dnl_mismatch can leave up to 1 LSB after a fixed half-step rounding; doc/failures.md 39); the bench benches/trim_known.sp: four searches in one transient at known offsets (k DAC units of bench current into the VMA's trim nodes, the unit measured in the deck) of +-0.3 and +-0.7 LSB about codes 37 and 22, in both orders; rows trim_known_codes (at most 0), trim_known_scale, trim_known_done; trim_rounding_nominal in the crossings | trim_rounding -0.165 to +0.211 (tt), -0.522 to +0.326 (ss), -0.489 to +0.660 LSB (ff) over the 8 samples each (limit +-1); trim_known: every case at its nearest code at tt, ss and ff (code_errors 0, residual 0.30 LSB), known_scale 0.9996, 1.0006, 0.9993. A copy with the rounding cell's half unit tied to trimp read code_errors 2 at tt (`signoff sim signoff/risvma.toml trim_known --corner tt` on the copy): the row fails |
-| R21 | the comparator's input switches might open before phase 1's reset has taken the gates back | func reads the floating gates as the switches open after each of the six search strobes (the switches' nfet gate at 95% of vdd): rows cmp_stale_diff (gates' difference less the pins', at most 0.6 mV: 0.31 of it reaches the comparator when the switches close, against its 0.2 mV resolution) and cmp_stale_cm (distance from vcm, at most 7.5 mV), at every corner and in the crossings record (which gains the fastest crossing, ff at 1.98 V and 0 C) | cmp_stale_diff 0.077, 0.046, 0.079 mV and cmp_stale_cm 1.16, 0.77, 0.88 mV at tt, ss, ff (limits 0.6 and 7.5). No timing change was needed: at ff_1v98_0c (`signoff sim runs/crossings.toml func --corner ff_1v98_0c`, schematic) the switches open 25.3 ns after the strobe falls, 0.151 and 1.99 mV, about three times the time the limits need. A copy with M27 at L = 0.25 (switches opening within 1 ns) read 6.36 and 146 mV at ss, 7.70 and 189 mV at ff: both rows fail (doc/failures.md 40, 41) |
+| R21 | the comparator's input switches might open before phase 1's reset has taken the gates back | func reads the floating gates as the switches open after each of the six search strobes (the switches' nfet gate at 95% of vdd): rows cmp_stale_diff (gates' difference less the pins', at most 0.6 mV: 0.31 of it reaches the comparator when the switches close, against its 0.2 mV resolution) and cmp_stale_cm (distance from vcm, at most 7.5 mV), at every corner and in the crossings record (which gains the fastest crossing, ff at 1.98 V and 0 C) | cmp_stale_diff 0.077, 0.046, 0.079 mV and cmp_stale_cm 1.16, 0.77, 0.88 mV at tt, ss, ff (limits 0.6 and 7.5). The crossings record (`make crossings` at c1bf6a0, schematic, nine crossings) carries both rows: at most 0.106 mV (ss_1v98_70c) and 1.34 mV (sf_1v62_0c). No timing change was needed: at ff_1v98_0c (`signoff sim runs/crossings.toml func --corner ff_1v98_0c`, schematic) the switches open 25.3 ns after the strobe falls, 0.151 and 1.99 mV, about three times the time the limits need. A copy with M27 at L = 0.25 (switches opening within 1 ns) read 6.36 and 146 mV at ss, 7.70 and 189 mV at ff: both rows fail (doc/failures.md 40, 41) |
 | R22 | start-up and overload in one order and one shape | startup: seven cases of vcm and the bench current against the supply ramp (with it, both 10 us after, both 10 us before, each alone late or early), t_valid_us and final_err_pct the worst; overload: one input at either rail with the other at vcm (four cases) beside the four before, 40 us overloads (the same recovery and residues as 100 us, doc/failures.md 46), t_recover_us the worst | startup 50.5 us at tt, ss and ff (the bench current arriving 10 us late; 30.5 us in the other five cases; limit 80), final error 0.23, 0.17, 0.28 % (limit 3); recover 19.4 us in every case and sample at tt, ss and ff (limit 40). A copy with the start-up helper MH's gate at vdd read 110.5 us in every start-up case (doc/failures.md 46) |
 | R23 | recovery one period late in some mismatch draws | cause (doc/failures.md 45, 48): not the VMA, the smoother or the CMFB (every node of the VMA is back within 20 uV at the end of the phase-1 reset), but the benches' model of the next stage's sampler: a minimum kit switch (W = 0.42, about 2 MOhm at ss near 0.70 V, tau 1.9 us) whose held sample came back from a rail over more than one 10 us phase; fix (doc/failures.md 64): benches/stage.inc's sampler switch at W = 1, tau near 0.8 us there, as the next stage's designer would size it to track a full-scale change within its phase (the CMFB change of entry 45 is withdrawn, entry 61); cost: gain 20.040 against 20.034 and kickback 0.27 against 0.10 mV at ss (the row allows 1 mV); own row recover_margin (the held outputs' residue at the first period after each overload, within the recover row's 1 mV, 8 samples at tt, ss and ff) | `make mismatch` (runs/mismatch.py, schematic, 30 seeded samples at ss and ff, eight overload cases each; doc/mismatch.md): every sample recovers at 19.4 us at both corners, worst residue 0.357 mV (ss) and 0.685 mV (ff); at ff the held samples carry up to about 0.5 mV of the trapezoidal rule's ringing (doc/failures.md 48, 65). Closed |
 | R24 | the trim's correction drifts with temperature | not built: the drift bench and row belong to the rejection and drift rows (signoff/pending, rejection_drift_rows) | open |
