@@ -802,3 +802,17 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     ideal bench switch, as the amplifier's virtual ground holds it: residue 0.0023, 0.13 and
     0.0004 uV, 10 uV reached 265, 859 and 164 ns after phR's rise at tt, ss and ff, inside phase R
     of 903, 1227 and 728 ns (`signoff sim signoff/risvma.toml clkgen --corner tt|ss|ff`, schematic).
+71. **The crossings record missed recover_nominal at fs_1v62_70c: 59.4 us against 40 us** (`make
+    crossings` at c1bf6a0, schematic, no mismatch; every other crossing 19.4 us). The case pos
+    (+0.4 V differential) read 0.005 mV one period after the overload, but its held samples 39.4 us
+    after it were both about 1 mV low (hp 0.91547 against 0.91646 V at the end, hn 0.71491 against
+    0.71591), and back at 59.4 us, so the bench counted two periods. The run's deck copied and
+    started with SPICE_USERINIT_DIR (entry 47), its held samples written out: from the phase 2
+    that ends at 280 us on, hp and hn alternate by about 0.5 mV from one time point to the next
+    (0.91547, 0.91593, 0.91547, ...), undamped, around a level 0.75 mV below the other periods':
+    the trapezoidal rule's ringing on the floating held samples (entries 48 and 65 saw up to 0.5 mV
+    of it at ff), large enough here to carry a held sample past the 1 mV line, the same amount on
+    both sides (the differential output is unchanged). Not fixed: Gear moved the held samples
+    (entry 65) and no damping of the trapezoidal rule was tried; whether the W = 1 sampler of entry
+    64 makes the ringing larger than the minimum switch did (the record at e324d4b had no miss)
+    is not known. Listed in signoff/pending (crossings_recover).
