@@ -144,9 +144,10 @@ Records beyond CI (generated, committed with their generators, failures too):
 doc/noise.md (`make noise`: the noise bench's parts and the noise by device group at tt and ff,
 codes 32 and 0, extracted core; and, written by hand, the low-noise mode's estimate before it is
 built, from frozen phase-2 and zero-phase networks: 3.72, 3.30 and 4.28 uVrms at tt, ss and ff),
-doc/crossings.md (`make crossings`: every bench at the crossings of
-the ranges, at e324d4b: not run again on the present VMA, whose R26 sizes it has not seen; its
-configuration now adds the fastest crossing, ff at 1.98 V and 0 C, and R20's and R21's rows),
+doc/crossings.md (`make crossings` at c1bf6a0: every bench at nine
+crossings of the ranges, the fastest, ff at 1.98 V and 0 C, among them, with R20's and R21's rows;
+one binding miss, recover_nominal 59.4 us at fs_1v62_70c, the trapezoidal rule's ringing on the
+held samples: doc/failures.md 71, signoff/pending crossings_recover),
 doc/mismatch.md (`make mismatch` at 273c40b, schematic: worst after trim of 30 samples 164 uV at ss
 and 189 uV at ff, sigma before trim over those 30 samples 811 and 800 uV and over 200 samples of the
 vos_op bench 1084 and 1115 uV; the overload's 30 samples at ss and ff all recover in one period, worst
