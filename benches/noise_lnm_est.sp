@@ -8,8 +8,8 @@
 * The networks, each beside the clocked whole stage (stage.inc) that sets their bias:
 *   phase 2    benches/phase2.inc as the noise bench uses it (phase2_op.inc: operating point
 *              against the clocked stage, measured cs, cf, cp), its summing nodes measured again at
-*              their operating point (below: phase2_caps.inc measures them before the weights are
-*              set) and weighted from that;
+*              their operating point, in the zero phase's AC analysis (below), and weighted from
+*              that;
 *   zero phase benches/phaseZ.inc: Cs bottom plates and Cf's far plates at vcm, Cf' (one array
 *              unit, through its T switch) from each summing node to its output, the sampler-equal
 *              1 pF on each output, its own weights from its own measured capacitances.
@@ -86,11 +86,13 @@ set fk = `$parts lnm_p2nb_band_c32.txt`
 let fl = $fk
 let ct = onoise_total
 * ---- the summing nodes' capacitances, each network at its own operating point ----
-* phase2_caps.inc measures phase 2's csum while its weights are still zero, that is with both
-* summing nodes pulled to ground and the VMA's input pairs far from their bias: measured again here
-* at the operating point that the noise bench's weights give (which op_err_mv checks), and phase 2's
-* weights set from it, so that the two networks' in-band noise gains are measured alike (their
-* difference is the static part of vn_ct_cds). The zero phase is first weighted from phase 2's
+* phase 2's csum is read again here, in the same AC analysis as the zero phase's, at the operating
+* point that the noise bench's weights give (which op_err_mv checks), and phase 2's weights set from
+* it, so that the two networks' in-band noise gains are measured alike (their difference is the
+* static part of vn_ct_cds). When this deck's figures were made (e2d1a90) phase2_caps.inc measured
+* csum with the summing nodes at ground (cp 0.571 pF at tt); since 07a96bf it holds them at vcm
+* (the noise bench's cp 0.749 pF at tt, against 0.741 read here at e2d1a90; doc/failures.md 63).
+* The zero phase is first weighted from phase 2's
 * figures (cf' taken as cf), so that it too is measured near its own operating point.
 let cs = {$p_cap}.cs_m
 let cf = {$p_cap}.cf_m

@@ -64,7 +64,7 @@ XfCLn f_outn vcm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1
 * sp: (cs v(bp) + cf (v(outn) - cm1d) + cp v(vcm)) / (cs + cf + cp), with the circuit's own
 * capacitances (review R25): cs and cf, the charge-storing input and feedback capacitances, and cp,
 * the rest of the summing node's capacitance (the array's top-plate parasitic, the VMA's gates, the
-* reset switch, wiring), which phase2_op.inc measures and sets as the weights cws = cs/csum,
+* reset switch, wiring), which phase2_caps.inc measures and sets as the weights cws = cs/csum,
 * cwf = cf/csum and cwp = cp/csum. A resistor from that source then gives the summing node, at
 * every frequency, the transfer the capacitors give it, so the in-band noise gain is the circuit's
 * csum/cf, not a typed one: a larger input pair (more cp) moves it. Until phase2_caps.inc measures
