@@ -22,7 +22,7 @@ from pathlib import Path
 CONFIG = Path("runs/crossings.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
-CIRCUIT = ["xschem", "spice", "benches", "rtl", "signoff"]  # what the dirty flag covers
+CIRCUIT = ["xschem", "spice", "layout", "benches", "rtl", "signoff"]  # what the dirty flag covers
 
 
 def load(path):

@@ -33,12 +33,12 @@ CORNERS = ["tt", "ss", "ff"]
 
 
 def rows_of_config():
-    """[[spec]] rows of signoff/risvma.toml and the file it includes, in order."""
+    """[[spec]] rows of signoff/risvma.toml and the files it includes, in order."""
     conf = tomllib.loads((ROOT / "signoff" / "risvma.toml").read_text())
     rows = []
-    inc = conf.get("include")
-    if inc:
-        rows += tomllib.loads((ROOT / inc).read_text()).get("spec", [])
+    inc = conf.get("include", [])
+    for path in [inc] if isinstance(inc, str) else inc:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     rows += conf.get("spec", [])
     return rows
 

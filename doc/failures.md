@@ -837,3 +837,21 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     still takes its crossover fc from the voltage ratio across Vpp/Vpn (332 against 315 kHz at tt),
     and the crossings record (doc/crossings.md, c1bf6a0) and doc/plots/loop.png were read through
     the old probe.
+73. **The common-mode loop missed 60 degrees at ss with the passives low, and the crossings record
+    called it met.** The crossings record (doc/crossings.md, `make crossings` at c1bf6a0) read cm_pm
+    through the voltage ratio that entry 72 withdrew: 79.53 degrees at ss_1v62_0c_rclow. The loop
+    bench's return ratio there reads 58.97 degrees at a 615 kHz crossover (`signoff sim
+    runs/crossings.toml loop --corner ss_1v62_0c_rclow`, extracted core; 62.20 degrees and 549 kHz
+    at the locked ss); at the other eight crossings 61.00 (fs_1v62_0c) to 75.08 degrees (the same
+    command at each crossing). With the kit's capacitors low the loop's load falls and its crossover
+    rises, while the phase that its inner poles take does not fall with it. Cause, from a copy of
+    that deck with the VMA's inner nodes saved (the voltage run's transfers from the vcmfb pin to
+    tcm, from tcm to gb1 and from gb1 to the output common mode): at 614 kHz the tcm node took 17.6
+    degrees and the path from tcm to gb1 (the PMOS current amplifiers' A nodes) 12.7. tcm is the
+    diode MCD's node (gm 3.3 uS at 0.25 uA) with 54 fF of gates (MTN2 and MCD), but as a common net,
+    with a metal3 line in both channels and metal2 tracks across whole rows, it carried 178 fF of
+    wiring in extraction (76 fF to vbcn, 27 to tp, 25 to tn, 24 to vcmfb), which put its pole near
+    2 MHz; the schematic reads 67.41 degrees at the same crossing (crossover 956 kHz; the same
+    command with --schematic). signoff/crossing_rows.toml keeps the case as the row
+    cm_pm_ss_rclow, which CI runs; on this tree `signoff run signoff/crossing_rows.toml` ends
+    SIGNOFF OPEN at 58.97 degrees, listed in signoff/pending.
