@@ -25,7 +25,8 @@
 #   metal3 vertical: one line a net in the side channels, joining that net's tracks in every row
 #     (via2); side-1 nets in the west channel, their side-2 twins at the mirrored place in the east
 #     channel, so outp and outn (and every pair of side nets) are routed alike. Common nets have a
-#     line in both channels at the same place. Every port is labelled on its metal3 line.
+#     line in both channels at the same place, but for a riser (tcm): one line on the axis, over
+#     the rows, joining short tracks. Every port is labelled on its metal3 line.
 # A dummy is a unit whose gate, source and drain are all on the rail (shorted, dropped by LVS).
 
 if {[file exists vma.mag]} { error "vma.mag exists: delete it, or load reads it" }
@@ -92,12 +93,12 @@ set devices {
 # xschem/vma.sch: the PMOS current amplifier and its load at L = 2 (R26), the pairs 16 fingers.
 set rows {
     nca   {n 20 4} {D MA1 MA2 MB1 MB2 MO1 MC MO2 MB2 MB1 MA2 MA1 D}
-    nbias {n 2 4}  {MPIM1 D MTN1 MCS MLA MLC MLB MPLS MCD MTN2 MPIM2}
+    nbias {n 2 4}  {MPIM1 D MTN1 MLA MCS MCD MTN2 MLC MLB MPLS MPIM2}
     nin_a {nl 5 1} {D MK1 MN1 MN2 MN2 MN1 MK2 D}
     nin_b {nl 5 1} {D MK1 MN2 MN1 MN1 MN2 MK2 D}
     pin_a {pl 5 1} {D MPK1 MP1 MP2 MP2 MP1 MPK2 D}
     pin_b {pl 5 1} {D MPK1 MP2 MP1 MP1 MP2 MPK2 D}
-    pbias {p 4 4}  {D MIM1S MIM1 MTP1 MLS MPLA MPLC MPLB MCF MTP2 MIM2 MIM2S}
+    pbias {p 4 4}  {D MIM1S MIM1 MTP1 MLS MPLA MCF MPLC MPLB MTP2 MIM2 MIM2S}
     pca   {p 2 2}  {D MPA1 MPA2 MPB1 MPB2 MPO1 MPC MPO2 MPB2 MPB1 MPA2 MPA1 D}
 }
 
@@ -110,8 +111,14 @@ set rows {
 # PMOS half, one above the other).
 # The inputs are the summing nodes: no line that carries the output runs beside them (a few fF
 # from outp to inp would act against the 300 fF Cf), so quiet bias lines stand between.
-set west {inp vcn vcp itn itp trimp gb1 dn1 dp1 outp tn tp tcm vcmfb vbcn vbcp rail}
-set east {inn vcn vcp itn itp trimn gb2 dn2 dp2 outn tn tp tcm vcmfb vbcn vbcp rail}
+set west {inp vcn vcp itn itp trimp gb1 dn1 dp1 outp tn tp vcmfb vbcn vbcp rail}
+set east {inn vcn vcp itn itp trimn gb2 dn2 dp2 outn tn tp vcmfb vbcn vbcp rail}
+# risers: a net joined across rows by one metal3 line at this x over the rows, not in the
+# channels. tcm (MCS, MCD and MTN2 in nbias, MCF in pbias) sets a pole of the common-mode loop at
+# gm(MCD) / C(tcm), and gm(MCD) is only about 3 uS: its devices sit at the centre of their rows and
+# its line on the axis, so that its tracks are a few um long and its wiring, 18 fF in extraction,
+# stays small against its 56 fF of gates (doc/failures.md 73).
+set riser {tcm 0.0}
 # twins: each side-2 net and its side-1 net
 set twin {outn outp inn inp trimn trimp gb2 gb1 ca2 ca1 cb2 cb1 dn2 dn1 dp2 dp1 im2 im1}
 # ports in the schematic's order
@@ -234,8 +241,9 @@ set k 0
 foreach n $east { set slotx(e,$n) [g5 [expr {$xring + 1.8 + $k * $cpitch}]]; incr k }
 # the channel place(s) of a net
 proc slots {net} {
-    global slotx
+    global slotx riser
     if {$net eq "vss" || $net eq "vdd"} { return [list $slotx(w,rail) $slotx(e,rail)] }
+    if {[dict exists $riser $net]} { return [list [dict get $riser $net]] }
     set r {}
     foreach side {w e} { if {[info exists slotx($side,$net)]} { lappend r $slotx($side,$net) } }
     return $r

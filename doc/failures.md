@@ -853,5 +853,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     wiring in extraction (76 fF to vbcn, 27 to tp, 25 to tn, 24 to vcmfb), which put its pole near
     2 MHz; the schematic reads 67.41 degrees at the same crossing (crossover 956 kHz; the same
     command with --schematic). signoff/crossing_rows.toml keeps the case as the row
-    cm_pm_ss_rclow, which CI runs; on this tree `signoff run signoff/crossing_rows.toml` ends
-    SIGNOFF OPEN at 58.97 degrees, listed in signoff/pending.
+    cm_pm_ss_rclow, which CI runs; at 49bbdba `signoff run signoff/crossing_rows.toml` ended
+    SIGNOFF OPEN at 58.97 degrees, listed in signoff/pending. Fix (layout/vma.tcl, the circuit
+    unchanged): MCS, MCD and MTN2 at the centre of the nbias row and MCF at the centre of pbias, and
+    tcm joined by one metal3 riser on the axis in place of its two channel lines, so its tracks are
+    a few um long: 18 fF of wiring in extraction (vcmfb's fell from 54 to 43 fF, the cell 1.8 um
+    narrower). The tcm node now takes 6.5 degrees at the 715 kHz crossover (the same copy of the
+    deck); vcmfb, lighter, raises the loop's gain, so its crossover rose from 615 to 715 kHz.
+    Figures (`signoff sim runs/crossings.toml loop --corner ss_1v62_0c_rclow` and `signoff sim
+    signoff/risvma.toml loop --corner tt,ss,ff`, extracted core): cm_pm 67.04 degrees at the
+    crossing (`signoff run signoff/crossing_rows.toml`: SIGNOFF PASS), 73.26, 70.11, 77.43 at tt,
+    ss, ff (crossover 488, 623, 347 kHz; 66.74, 62.20, 72.26 before); pm 79.56, 88.26, 76.30
+    (unchanged to the digits printed). `signoff sim signoff/risvma.toml gain noise settle --corner
+    tt,ss,ff`: gain 20.054, 20.040, 20.068; settle 2.871, 3.763, 3.067 us; noise 7.113, 6.731,
+    7.711 uVrms (7.710 at ff before); output common mode -4.5, +10.2, -25.3 mV (-5.1, +10.7, -28.3
+    before). `signoff run signoff/vma.toml`: SIGNOFF PASS, zero DRC errors, LVS matched, ol_gain
+    87.52, 86.89, 87.82 dB, input and output twin nets 0.095 and 0.023 fF.
