@@ -56,7 +56,7 @@ thermal 0.63, folded wideband thermal 2.96, the phase-1 reset 3.43 and the next 
 | average supply current over whole clock periods after trim, plus the bench's bias current | at most 20 | 12.086 | uA | tt | 12.086 | 12.086 | met on the schematic |
 | whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.054 | V/V | tt | 20.054 | 20.054 | met on the schematic |
 | whole circuit: the logic trims with the inputs shorted, then the stage amplifies a +-25 mV staircase | at least 19.4, at most 20.6 | 20.067 | V/V | ff | 20.041 | 20.067 | met on the schematic |
-| phase margin of the common-mode loop through the CMFB in the amplify phase (*) | at least 60 | 62.199 | deg | ss | 62.199 | 72.257 | met on the schematic |
+| phase margin of the common-mode loop through the CMFB in the amplify phase (*) | at least 60 | 70.105 | deg | ss | 70.105 | 77.426 | met on the schematic |
 | from the supply ramp's end until outp and outn, each, are within 1 mV of their final amplify-phase values; the trim logic starts its search four clock periods (80 us) after reset | at most 80 | 50.5 | us | tt | 50.5 | 50.5 | met on the schematic |
 | stability of the VMA's cross-coupled B pair under mismatch: after an electrode-off overload (inputs to either rail, or +-0.4 V differential) ends, the time until both outputs are within 1 mV of their final amplify-phase values | at most 40 | 19.4 | us | tt sample 1 | 19.4 | 19.4 | met on the schematic |
 | model against transistors on settled output, in % of a 1 V full scale; parameters from block simulations at the same corner | at most 0.5 | 0.14148 | % | ff | 0.095408 | 0.14148 | met on the schematic |
@@ -127,35 +127,45 @@ thermal 0.63, folded wideband thermal 2.96, the phase-1 reset 3.43 and the next 
 | R21: as the comparator's input switches open after each search strobe (the nfet switches' gate cp through 95% of vdd, the pfets already off), the floating gates' difference less the outputs', the largest of six. A difference the gates kept would meet the next decision shared with the pins: as the switches close the pins' difference falls to 0.69 of itself (the trim bench at ff: -106.1 to -73.1 mV), so 0.31 of a gate difference reaches the comparator, and its 0.2 mV resolution (comparator_decide) allows 0.2/0.31 = 0.65 mV; the equaliser M35/M36 ties the gates after the opening, so this holds even without it | at most 0.6 | 0.072141 | mV | tt | 0.054272 | 0.072141 | met on the schematic |
 | R21: as the switches open, the floating gates' common mode from vcm, the largest of six: phase 1's reset must have taken the precharge's kick (about 0.2 V on outputs and gates at ff, 0.57 V at ss) back off before the gates float. A stale common mode of 0.57 V turned a decision by 15 mV at the pins (2.6%, doc/failures.md 38), so the comparator's 0.2 mV resolution allows 0.2/0.026 = 7.6 mV (10 uV at the stage's input, inside the 70 uV that the offset budget's 430 uV leaves of 500 uV) | at most 7.5 | 1.4046 | mV | tt | 0.59503 | 1.4046 | met on the schematic |
 
-(*) The two phase-margin rows are from `signoff sim signoff/risvma.toml loop --corner tt|ss|ff` on
-the tree of commit a3f9150 (extracted core, as above), not from the CI run at fcbb7ee. The loop
+(*) The two phase-margin rows are from `signoff sim signoff/risvma.toml loop --corner tt,ss,ff` on
+the tree of commit 10d98dc (extracted core, as above), not from the CI run at fcbb7ee. The loop
 bench reads each loop's return ratio from a voltage and a current injection at the same break
 (benches/return_ratio.inc, doc/failures.md 72). Differential loop 79.56, 88.26, 76.30 degrees at tt,
-ss, ff (crossover 315, 309, 318 kHz); common-mode loop 66.74, 62.20, 72.26 degrees (crossover 437,
-549, 315 kHz). `.ci/run` on a clean clone of 4606c9b (empty HOME, SIGNOFF PASS on every
-configuration) read these two rows and every other row of this table as printed here.
+ss, ff (crossover 315, 309, 318 kHz); common-mode loop 73.26, 70.11, 77.43 degrees (crossover 488,
+623, 347 kHz).
 
 The drawn cells, each signed off alone on its extracted netlist (`signoff run signoff/NAME.toml`,
-tt, ss and ff, in CI on a clean clone of fcbb7ee: SIGNOFF PASS for each, zero DRC errors in the kit's KLayout deck and
+tt, ss and ff; the CMFB and the gain capacitors in CI on a clean clone of fcbb7ee, the VMA by
+`signoff run signoff/vma.toml` on the tree of 10d98dc: SIGNOFF PASS for each, zero DRC errors in the kit's KLayout deck and
 Magic's rules, LVS matched):
 
 | cell | size (um) | area (um2) | own row | limit | figures (tt, ss, ff) |
 |---|---|---|---|---|---|
-| vma | 288.3 x 109.9 | 31730 | the VMA's own open-loop DC gain, 1.3 pF a side; its twin nets' capacitances (R27) | at least 70 dB; at most 1 fF | 86.9 to 87.8 dB; inputs 0.10 fF, outputs 0.02 fF |
+| vma | 286.5 x 110.1 | 31532 | the VMA's own open-loop DC gain, 1.3 pF a side; its twin nets' capacitances (R27) | at least 70 dB; at most 1 fF | 86.9 to 87.8 dB; inputs 0.09 fF, outputs 0.02 fF |
 | cmfb | 18.9 x 13.7 | 259 | sensed common-mode error at vcmfb | at most 10 mV | 0.76 to 1.88 mV |
 | gaincaps | 163.0 x 142.0 | 23146 | Cs/Cf with the array's parasitics | 19.85 to 20.15 | 20.02 to 20.03 |
 
 doc/layout_vma.png, doc/layout_cmfb.png and doc/layout_gaincaps.png show them (doc/layout_png.py
 on the GDS that `make layout` writes).
 
+A crossing of the ranges kept in CI (`signoff run signoff/crossing_rows.toml`, extracted core as
+above): the common-mode loop at ss, 1.62 V, 0 C with the kit's resistors and capacitors low, where
+it crosses over highest, held to the cm_pm row's 60 degrees (row cm_pm_ss_rclow): 67.04 degrees, SIGNOFF PASS, on a clean
+clone of 10d98dc (crossover 715 kHz in `signoff sim runs/crossings.toml loop --corner
+ss_1v62_0c_rclow` at 10d98dc; doc/failures.md 73).
+
 Records beyond CI (generated, committed with their generators, failures too):
 doc/noise.md (`make noise`: the noise bench's parts and the noise by device group at tt and ff,
 codes 32 and 0, extracted core; and, written by hand, the low-noise mode's estimate before it is
 built, from frozen phase-2 and zero-phase networks: 3.72, 3.30 and 4.28 uVrms at tt, ss and ff),
-doc/crossings.md (`make crossings` at c1bf6a0: every bench at nine
+doc/crossings.md (`make crossings` at 10d98dc: every bench at nine
 crossings of the ranges, the fastest, ff at 1.98 V and 0 C, among them, with R20's and R21's rows;
-one binding miss, recover_nominal 59.4 us at fs_1v62_70c, the trapezoidal rule's ringing on the
-held samples: doc/failures.md 71, signoff/pending crossings_recover),
+both phase margins from the loop bench's return ratio, cm_pm 67.04 (ss_1v62_0c_rclow) to 79.68
+degrees and pm 77.40 to 83.93 degrees, all met; one binding miss, recover_nominal 59.4 us at
+fs_1v62_70c, the trapezoidal rule's ringing on the held samples: doc/failures.md 71, signoff/pending
+crossings_recover; startup, startup_gain and the three trim_known rows have no value in this run:
+their ngspice runs stopped at signoff's 30-minute limit while CI ran on the same 8 cores, the
+record's 45 failures, signoff/pending crossings_timeouts),
 doc/mismatch.md (`make mismatch` at 273c40b, schematic: worst after trim of 30 samples 164 uV at ss
 and 189 uV at ff, sigma before trim over those 30 samples 811 and 800 uV and over 200 samples of the
 vos_op bench 1084 and 1115 uV; the overload's 30 samples at ss and ff all recover in one period, worst
@@ -221,7 +231,7 @@ every check of this design, and the project writes no runner or judge of its own
 | rtl/sar_trim.sv | the trim logic; rtl/sar_trim_cosim.sv is its one-bit-port top for ngspice's d_cosim |
 | benches/*.sp | ngspice benches, one a row group; stage.inc, phase2.inc, phase2_op.inc and logic.inc are their shared circuit parts; benches/blocks/ are block benches (vma_symcap.py reads the extracted VMA's capacitances); noise_parts.py splits the noise bench's integrated noise into 1/f and thermal (tested by tests/noise/) |
 | flow/ | the trim logic through the kit's stock OpenROAD flow (sky130hd) |
-| signoff/ | risvma.limits.toml (the locked copy), risvma.toml (benches, cells, layout keys, faults), vma.toml, cmfb.toml, gaincaps.toml (the drawn cells), pending |
+| signoff/ | risvma.limits.toml (the locked copy), risvma.toml (benches, own rows, faults), core/cells.toml (the cells and their layout keys, which risvma.toml and crossing_rows.toml include), crossing_rows.toml (rows kept at a crossing of the ranges), vma.toml, cmfb.toml, gaincaps.toml (the drawn cells), pending |
 | runs/ | generators of the records beyond CI (crossings, mismatch, attribution) and their configurations |
 | mk/ | the Makefile's parts: layout, records |
 | tests/ | the project's own tests, planted faults (signoff's in tests/faults/*.patch; the loop probe test's in tests/loop/) |

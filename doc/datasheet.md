@@ -56,7 +56,7 @@ sar_trim: clk (= lclk), rst_n (asynchronous, active low), start, cmp in; cal, co
 |---|---|
 | supply | 1.62 to 1.98 V (1.8 V typical) |
 | temperature | 0 to 70 C (27 C typical) |
-| process corners signed off | tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), each with the kit's matching passives; eight crossings of the ranges in doc/crossings.md |
+| process corners signed off | tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), each with the kit's matching passives; nine crossings of the ranges in doc/crossings.md, one of them (ss, 1.62 V, 0 C, passives low) in CI for the common-mode loop (signoff/crossing_rows.toml) |
 | clock | 50 kHz, 50% duty |
 | bias current | 1 uA into ibias |
 | input | +-25 mV differential, common mode vcm +- 50 mV |
@@ -101,7 +101,7 @@ samples' gain and kickback figures (below); the mismatch samples are other draws
 | 1 V step settled to 1 mV (us) | at most 8 | 2.87 | 3.76 | 3.07 |
 | peak differential output current, (ip - in)/2 in its weaker direction (not each output's own), over quiescent output-branch current (the worse of outputs at vcm and at the 1 V step's ends) | at least 6 (ss) |  | 8.02 |  |
 | differential loop phase margin (deg) (*) | at least 60 | 79.6 | 88.3 | 76.3 |
-| common-mode loop phase margin (deg) (*) | at least 60 | 66.7 | 62.2 | 72.3 |
+| common-mode loop phase margin (deg) (*) | at least 60 | 73.3 | 70.1 | 77.4 |
 | offset after trim, 8 mismatch samples a corner (uV) | below 500 | 11.1 to 139.5 | 12.6 to 141.7 | 49.7 to 130.3 |
 | offset before trim, the same samples (uV, reported) | - | -2050 to 1912 | -2077 to 1902 | -2078 to 1981 |
 | residual after trim, the same samples (LSB) | +-1 (own row) | -0.233 to 0.454 | -0.473 to 0.485 | -0.298 to 0.387 |
@@ -120,12 +120,14 @@ samples' gain and kickback figures (below); the mismatch samples are other draws
 | comparator's stale gate difference as its switches open (mV) | at most 0.6 (own row) | 0.072 | 0.054 | 0.070 |
 | known-offset searches off the nearest code | 0 (own row) | 0 | 0 | 0 |
 
-(*) From `signoff sim signoff/risvma.toml loop --corner tt|ss|ff` on the tree of commit a3f9150
+(*) From `signoff sim signoff/risvma.toml loop --corner tt,ss,ff` on the tree of commit 10d98dc
 (extracted core), not from the CI run above: each loop's return ratio from a voltage and a current
 injection at the same break (benches/return_ratio.inc, doc/failures.md 72). Differential loop
-79.56, 88.26, 76.30 degrees, crossover 315, 309, 318 kHz; common-mode loop 66.74, 62.20, 72.26
-degrees, crossover 437, 549, 315 kHz (tt, ss, ff). `.ci/run` on a clean clone of 4606c9b read the
-same two rows.
+79.56, 88.26, 76.30 degrees, crossover 315, 309, 318 kHz; common-mode loop 73.26, 70.11, 77.43
+degrees, crossover 488, 623, 347 kHz (tt, ss, ff). At ss, 1.62 V, 0 C with the passives
+low, where the common-mode loop crosses over highest, CI holds it to the same 60 degrees
+(signoff/crossing_rows.toml): 67.04 degrees, SIGNOFF PASS, in `signoff run
+signoff/crossing_rows.toml` on a clean clone of 10d98dc (crossover 715 kHz; doc/failures.md 73).
 
 The calibration record (doc/calibration.md, `make calibration` at commit 639a8dd): 1,000 seeded
 offsets a corner, drawn from the 30-sample record's mean and sigma, trimmed by the logic
@@ -175,12 +177,12 @@ architecture is to meet it and is not built yet (signoff/pending).
 
 From the GDS that `make layout` writes (bounding boxes read with KLayout) and the cells' own
 sign-off runs (`signoff run signoff/NAME.toml`: the VMA, the CMFB and the gain capacitors in CI on
-a clean clone of fcbb7ee; SIGNOFF PASS, zero DRC errors, LVS matched, each row on the
+a clean clone of fcbb7ee, the VMA on the tree of 10d98dc; SIGNOFF PASS, zero DRC errors, LVS matched, each row on the
 extracted netlist, tt, ss, ff):
 
 | cell | width x height (um) | area (um2) | own row (extracted) |
 |---|---|---|---|
-| vma | 288.31 x 109.93 | 31730 | open-loop DC gain 87.52, 86.89, 87.82 dB (at least 70); input and output twin nets' capacitances within 0.09 and 0.02 fF (at most 1, tt) |
+| vma | 286.51 x 110.05 | 31532 | open-loop DC gain 87.52, 86.89, 87.82 dB (at least 70); input and output twin nets' capacitances within 0.09 and 0.02 fF (at most 1, tt) |
 | cmfb | 18.92 x 13.70 | 259 | sensed common-mode error 0.94, 0.76, 1.88 mV (at most 10) |
 | gaincaps | 163.00 x 142.00 | 23146 | Cs/Cf 20.027, 20.024, 20.031 (19.85 to 20.15) |
 

@@ -85,7 +85,8 @@ the VMA, the CMFB and the gain capacitors extracted, the other cells from their 
 | the benches' echo said "schematic netlists" | every deck's "simulated:" line names its netlists as the configuration supplies them (the deck cannot tell which: signoff writes that into the run's cells.spice) | every deck |
 | README and the VMA's row quote 84.6 dB | README and datasheet from CI | README's results table and the datasheet's summary from CI on 86ad750; VMA's own row 86.9 to 87.8 dB |
 | the gain row without mismatch samples; no common-mode or supply rejection | not built (rejection_drift_rows) | open |
-| phase margins read through a loaded voltage probe | benches/loop.sp: a voltage and a current injection at each break (return_ratio.inc); tests/loop/test_return_ratio.py | pm 79.6, 88.3, 76.3, cm_pm 66.7, 62.2, 72.3 deg at tt, ss, ff (limit 60); doc/failures.md 72 |
+| phase margins read through a loaded voltage probe | benches/loop.sp: a voltage and a current injection at each break (return_ratio.inc); tests/loop/test_return_ratio.py | pm 79.6, 88.3, 76.3, cm_pm 73.3, 70.1, 77.4 deg at tt, ss, ff (limit 60); doc/failures.md 72, 73 |
+| cm_pm 58.97 deg at ss, 1.62 V, 0 C, passives low; the crossings record read the old probe | tcm redrawn on a short riser; row cm_pm_ss_rclow in CI (signoff/crossing_rows.toml); record re-run | 67.04 deg there; doc/failures.md 73 |
 
 ## Extracted against schematic
 
