@@ -866,7 +866,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
     ss, ff (crossover 488, 623, 347 kHz; 66.74, 62.20, 72.26 before); pm 79.56, 88.26, 76.30
     (unchanged to the digits printed). `signoff sim signoff/risvma.toml gain noise settle --corner
     tt,ss,ff`: gain 20.054, 20.040, 20.068; settle 2.871, 3.763, 3.067 us; noise 7.113, 6.731,
-    7.711 uVrms (7.710 at ff before); output common mode -4.5, +10.2, -25.3 mV (-5.1, +10.7, -28.3
+    7.7105 uVrms (7.7095 at ff before); output common mode -4.5, +10.2, -25.3 mV (-5.1, +10.7, -28.3
     before). `signoff run signoff/vma.toml`: SIGNOFF PASS, zero DRC errors, LVS matched, ol_gain
     87.52, 86.89, 87.82 dB, input and output twin nets 0.095 and 0.023 fF. The crossings record at
     10d98dc (`make crossings`) reads cm_pm 67.04 (ss_1v62_0c_rclow) to 79.68 degrees and pm 77.40
