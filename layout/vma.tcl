@@ -103,9 +103,10 @@ set rows {
 }
 
 # ---- the channels: metal3 line places, from the cell outwards. Side-1 nets west, their twins east
-# at the mirrored place; every common net (cascode and tail biases, tails, the CMFB nets) has a
-# line at the same place on both sides, so that inp and inn (and every pair of twins) see the
-# same neighbours and cross the same tracks (R27: with the common nets on one side each, inp saw
+# at the mirrored place; every common net (cascode and tail biases, tails, vcmfb) but the riser
+# tcm (below: on the axis, it crosses inp's and inn's tracks alike, 1.00 and 1.01 fF in
+# extraction) has a line at the same place on both sides, so that inp and inn (and every pair of
+# twins) see the same neighbours and cross the same tracks (R27: with the common nets on one side each, inp saw
 # vcn and inn saw vcp, 10.8 fF apart; the vma_symcap row of signoff/vma.toml reads the extracted
 # netlist). The rails take the outermost place on both sides (vss in the NMOS half, vdd in the
 # PMOS half, one above the other).
